@@ -1,0 +1,42 @@
+# peltick build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VVP := build/rtl/peltick_ctrl.vvp
+
+.PHONY: all rtl test pytest logic signoff conversion curve clean
+
+all: rtl
+
+rtl: $(VVP)
+
+# ngspice's d_cosim loads this with its own Icarus runtime, so it is built by the Icarus on PATH
+$(VVP): rtl/peltick_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash benches/logic.sh
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: rtl pytest signoff
+
+# one conversion at typical, COUNT printed
+conversion: rtl
+	$(SIGNOFF) sim signoff/peltick.toml conversion --corner tt
+
+# the typical curve; its table is committed
+curve:
+	$(PYTHON) benches/curve.py
+
+clean:
+	rm -rf build

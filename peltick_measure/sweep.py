@@ -1,0 +1,226 @@
+"""Temperature sweeps of peltick_analog in one ngspice process, each transient with one CHOP toggle."""
+
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import signals
+from .errors import MeasureError
+from .wrdata import read_wrdata
+
+# Design frequencies, used only to size each transient.
+DESIGN_HZ = ((-40.0, 2.0e6), (27.0, 3.0e6), (125.0, 4.5e6))
+BUFFER = "sky130_fd_sc_hd__buf_2"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"no such command|could not find a valid modelname|unable to open|cannot open|undefined parameter|"
+                    r"too (few|many) parameters|is not a valid|unknown subckt|unknown model", re.I | re.M)
+
+
+def design_hz(temp):
+    temps, freqs = zip(*DESIGN_HZ)
+    logs = np.log(freqs)
+    if temp <= temps[0]:
+        slope = (logs[1] - logs[0]) / (temps[1] - temps[0])
+        return float(np.exp(logs[0] + slope * (temp - temps[0])))
+    if temp >= temps[-1]:
+        slope = (logs[-1] - logs[-2]) / (temps[-1] - temps[-2])
+        return float(np.exp(logs[-1] + slope * (temp - temps[-1])))
+    return float(np.exp(np.interp(temp, temps, logs)))
+
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """How long each CHOP state runs: a settling time, then enough time for periods whole periods.
+
+    The counting time allows for an oscillator as slow as slowest times the design frequency.
+    """
+
+    settle_start: float = 1.5e-6
+    settle_toggle: float = 2e-6
+    periods: int = 4
+    slowest: float = 0.75
+    step: float = 2e-9
+    edge: float = 1e-9
+
+    def counting(self, temp):
+        """Whole nanoseconds, so the deck holds the same times that the measurement expects."""
+        return math.ceil((self.periods + 1) / (self.slowest * design_hz(temp)) * 1e9) * 1e-9
+
+    def toggle(self, temp):
+        return self.settle_start + self.counting(temp)
+
+    def stop(self, temp):
+        return self.toggle(temp) + self.settle_toggle + self.counting(temp)
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    name: str
+    temp: float
+    supply: float
+
+    def __post_init__(self):
+        if not re.fullmatch(r"[a-z]\w*", self.name):
+            raise MeasureError(f"a run name must be a plain lower-case word, not {self.name!r}")
+
+
+@dataclasses.dataclass
+class Point:
+    run: Run
+    low_hz: float
+    high_hz: float
+    probe: float = math.nan
+
+    @property
+    def freq_hz(self):
+        return (self.low_hz + self.high_hz) / 2
+
+    @property
+    def offset(self):
+        """CHOP high against CHOP low, as a share of the mean."""
+        return (self.high_hz - self.low_hz) / self.freq_hz
+
+
+@dataclasses.dataclass
+class Sweep:
+    points: dict
+    notes: list
+    cpu_seconds: float
+    periods: float
+
+    def __getitem__(self, name):
+        return self.points[name]
+
+
+def deck(runs, includes, timing, probe=None, title="peltick_analog temperature sweep"):
+    """One deck that runs every Run in order, writing <name>.dat with OSC and CHOP for each."""
+    if not runs:
+        raise MeasureError("a sweep needs at least one run")
+    if len({run.name for run in runs}) != len(runs):
+        raise MeasureError("two runs share a name")
+    first = runs[0]
+    lines = [f"* {title}",
+             "* At the default reltol the OSC edges land on whole time steps, which moves f by 0.1%.",
+             ".options reltol=1e-4",
+             *includes, "",
+             "* supplies and CHOP",
+             f"vana vdd 0 {first.supply:g}",
+             f"vlogic vlogic 0 {first.supply:g}",
+             f"vchop chop_in 0 pulse(0 {first.supply:g} {timing.toggle(first.temp):.12g} {timing.edge:g} {timing.edge:g} 1 2)",
+             "",
+             "* PWRUP held high and CHOP driven through kit buffers on the logic supply, OSC loaded by a buffer",
+             f"xpwrup vlogic 0 0 vlogic vlogic pwrup {BUFFER}",
+             f"xchop chop_in 0 0 vlogic vlogic chop {BUFFER}",
+             "xdut vdd 0 pwrup chop osc peltick_analog",
+             f"xload osc 0 0 vlogic vlogic osc_load {BUFFER}",
+             "",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "save v(osc) v(chop)"]
+    for run in runs:
+        lines += ["",
+                  f"* {run.name}: {run.temp:g} C, {run.supply:g} V",
+                  f"alter vana dc={run.supply:g}",
+                  f"alter vlogic dc={run.supply:g}",
+                  f"alter @vchop[pulse] = [ 0 {run.supply:g} {timing.toggle(run.temp):.12g} {timing.edge:g} {timing.edge:g} 1 2 ]",
+                  f"option temp={run.temp:g}",
+                  f"tran {timing.step:g} {timing.stop(run.temp):.12g}",
+                  f"wrdata {run.name}.dat v(osc) v(chop)"]
+        if probe:
+            lines += [f"let probe_{run.name} = {probe}", f"print probe_{run.name}"]
+        lines.append("destroy all")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure(record, run, timing):
+    """Frequency in each CHOP state, each counted after its settling time."""
+    time, osc, chop = record.scale, record["osc"], record["chop"]
+    stop = timing.stop(run.temp)
+    if record.end < stop * (1 - 1e-6):
+        raise MeasureError(f"{record.path.name} ends at {record.end:.4g} s, short of {stop:.4g} s")
+    level = run.supply / 2
+
+    # the one CHOP rise
+    rises = signals.crossings(time, chop, level, rising=True)
+    falls = signals.crossings(time, chop, level, rising=False)
+    if len(rises) != 1 or len(falls):
+        raise MeasureError(f"{record.path.name}: CHOP must rise exactly once and never fall "
+                           f"({len(rises)} rises, {len(falls)} falls)")
+    rise = float(rises[0])
+    if abs(rise - timing.toggle(run.temp)) > 50e-9:
+        raise MeasureError(f"{record.path.name}: CHOP rose at {rise:.4g} s, not at {timing.toggle(run.temp):.4g} s")
+
+    try:
+        low = signals.frequency(time, osc, level, timing.settle_start, rise, timing.periods)
+        high = signals.frequency(time, osc, level, rise + timing.settle_toggle, record.end + 1e-12, timing.periods)
+    except MeasureError as error:
+        raise MeasureError(f"{record.path.name}: {error}") from None
+    return Point(run, low, high)
+
+
+def check_log(text, runs):
+    """Raise on any ngspice error, or when the analyses were not the runs asked for. Returns notes."""
+    if found := [line.strip() for line in text.splitlines() if ERRORS.search(line)]:
+        raise MeasureError("ngspice: " + "; ".join(found[:3]))
+    temps = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if len(temps) != len(runs) or any(abs(temp - run.temp) > 1e-6 for temp, run in zip(temps, runs)):
+        raise MeasureError(f"ngspice ran {len(temps)} analyses at {temps}, not the {len(runs)} asked for")
+    notes = []
+    if "Transient op" in text:
+        notes.append("an operating point converged only through the transient fallback")
+    return notes
+
+
+def probes(text, runs):
+    values = {}
+    for run in runs:
+        match = re.search(rf"^probe_{run.name} = (\S+)", text, re.M)
+        if not match:
+            raise MeasureError(f"ngspice printed no probe_{run.name}")
+        values[run.name] = float(match[1])
+    return values
+
+
+def simulate(folder, runs, includes, timing=Timing(), probe=None, name="sweep"):
+    """Write the deck into folder, run ngspice there once, and measure every run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for run in runs:
+        (folder / f"{run.name}.dat").unlink(missing_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck(runs, includes, timing, probe))
+
+    # A run outside signoff needs the kit's start-up settings.
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+
+    # stdout and stderr apart, so a message can never split a printed number
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(errors, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode:
+        raise MeasureError(f"ngspice exited with {process.returncode}; see {log}")
+    output = log.read_text(errors="replace")
+    notes = check_log(output + "\n" + errors.read_text(errors="replace"), runs)
+
+    values = probes(output, runs) if probe else {}
+    points = {}
+    for run in runs:
+        record = read_wrdata(folder / f"{run.name}.dat", ["osc", "chop"])
+        points[run.name] = measure(record, run, timing)
+        points[run.name].probe = values.get(run.name, math.nan)
+    cpu = usage.ru_utime + usage.ru_stime
+    periods = sum(point.freq_hz * timing.stop(point.run.temp) for point in points.values())
+    return Sweep(points, notes, cpu, periods)
