@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/peltick_ctrl.vvp
 
-.PHONY: all rtl test pytest logic signoff conversion curve clean
+.PHONY: all rtl test pytest logic signoff conversion curve review clean
 
 all: rtl
 
@@ -37,6 +37,10 @@ conversion: rtl
 # the typical curve; its table is committed
 curve:
 	$(PYTHON) benches/curve.py
+
+# review runs kept outside CI (about 10 CPU minutes on 8 cores)
+review: rtl
+	bash benches/review.sh
 
 clean:
 	rm -rf build

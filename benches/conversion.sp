@@ -16,8 +16,7 @@ xctrl vdl 0 clk resetn start testen gate osc pwrup chop done testout
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 peltick_ctrl_cosim
 xana vdd 0 pwrup chop osc peltick_analog
 
-* estimates: OSC route, output loads
-cosc osc 0 10f
+* estimate: DONE route
 cdone done 0 5f
 
 .control

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import MeasureError, crossings, frequency, last_edge, read_wrdata, value_at  # noqa: E402
+from peltick_measure import MeasureError, crossings, frequency, last_edge, read_wrdata, value_at
 
 CLOCK_HZ = 32768.0
 BITS = 12

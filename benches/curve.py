@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from peltick_measure import MeasureError, fit_curve, save_curve  # noqa: E402
-from peltick_measure.sweep import Run, simulate  # noqa: E402
+from peltick_measure import MeasureError, fit_curve, save_curve
+from peltick_measure.sweep import Run, simulate
 
 # off the tempco temperatures except at the ends, so the tempco check falls between nodes
 TEMPS = (-40, -28, -18, 0, 18, 35, 53, 62, 80, 90, 108, 117, 125)
@@ -56,7 +56,7 @@ def main():
     for point in points:
         print(f"{point.run.temp:6g} C  {point.freq_hz / 1e6:.6f} MHz  CHOP offset {100 * point.offset:+.3f} %")
     cpu = sum(sweep.cpu_seconds for sweep in sweeps)
-    periods = sum(sweep.periods for sweep in sweeps)
+    periods = sum(sweep.simulated_periods for sweep in sweeps)
     print(f"ngspice CPU {cpu:.1f} s, {cpu / len(runs):.2f} s per temperature, {cpu / periods:.4f} s per period")
     for note in sorted({note for sweep in sweeps for note in sweep.notes}):
         print(f"note: {note}")

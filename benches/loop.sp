@@ -13,7 +13,6 @@ xbc chin 0 0 vdl vdl chop sky130_fd_sc_hd__buf_2
 xbgr  vdd 0 pwrup chop otaout ngate vctat vc vgc peltick_bgr
 xcomp vdd 0 pwrup vc vctat vgc trip peltick_comp
 xramp vdd 0 pwrup vc trip osc peltick_ramp
-cosc osc 0 5f
 
 * Tian probe
 vinj ngate otaout dc 0 ac {vac}

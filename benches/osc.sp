@@ -9,8 +9,6 @@ xbp pwin 0 0 vdl vdl pwrup sky130_fd_sc_hd__buf_2
 xbc chin 0 0 vdl vdl chop sky130_fd_sc_hd__buf_2
 
 xana vdd 0 pwrup chop osc peltick_analog
-* estimate: OSC route to the logic and its input
-cosc osc 0 10f
 .csparam vhalf={vdd/2}
 
 .control

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import MeasureError, last_edge, read_wrdata, settling_time  # noqa: E402
+from peltick_measure import MeasureError, last_edge, read_wrdata, settling_time
 
 
 def main():

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from peltick_measure import MeasureError, load_curve, trim  # noqa: E402
-from peltick_measure.netlist import mismatch_probe  # noqa: E402
-from peltick_measure.sweep import Run, simulate  # noqa: E402
+from peltick_measure import MeasureError, load_curve, trim
+from peltick_measure.netlist import mismatch_probe
+from peltick_measure.sweep import Run, simulate
 
 TEMPS = (-40, -10, 10, 27, 45, 70, 100, 125)
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
@@ -23,7 +23,7 @@ def tag(temp):
 def setting(name):
     value = os.environ.get(name, "").strip()
     if not value:
-        raise MeasureError(f"{name} is not set, so this is not a signoff run")
+        raise MeasureError(f"{name} is not set")
     return value
 
 
@@ -63,12 +63,13 @@ def main():
         print(f"chop_offset_pct_{name} = {100 * point.offset:.4f}")
         print(f"trimmed_c_{name} = {round(error, 4) + 0.0:.4f}")
         print(f"untrimmed_c_{name} = {round(untrimmed, 4) + 0.0:.4f}")
+    print(f"fewest_periods = {min(point.counted for point in sweep.points.values())}")
     print(f"mismatch probe {probe}")
     print(f"probe_{tag(TEMPS[0])} = {sweep[runs[1].name].probe:.6e}")
     print(f"probe_{tag(TEMPS[-1])} = {sweep[runs[-1].name].probe:.6e}")
     print(f"cpu_s = {sweep.cpu_seconds:.1f}")
     print(f"cpu_s_per_temperature = {sweep.cpu_seconds / len(runs):.2f}")
-    print(f"cpu_s_per_period = {sweep.cpu_seconds / sweep.periods:.4f}")
+    print(f"cpu_s_per_period = {sweep.cpu_seconds / sweep.simulated_periods:.4f}")
     for note in sweep.notes:
         print(f"note: {note}")
 

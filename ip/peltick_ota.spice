@@ -16,9 +16,9 @@ xxl2 INM CHOPB gl VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 xxr1 INP CHOP  gr VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xxr2 INP CHOPB gr VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* input pair: minimum L of the low-Vt device, wide for about 3 mV offset sigma
-xmpl dl gl tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmpr dr gr tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* input pair: minimum L of the low-Vt device, 11 um2 each for about 3 mV offset sigma
+xmpl dl gl tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.6 ps=64.6
+xmpr dr gr tail VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.6 ps=64.6
 
 * NMOS load, same size as the driver so NGATE sits at the diode voltage
 xmnl dl ng VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6

@@ -93,7 +93,7 @@ def _points(temps, freqs):
     return temps, freqs
 
 
-def fit_curve(temps, freqs, max_degree=5, target_c=0.02, limit_c=0.1, low=LOW_C, high=HIGH_C):
+def fit_curve(temps, freqs, max_degree=5, target_c=0.05, limit_c=0.1, low=LOW_C, high=HIGH_C):
     """Fit the lowest degree whose residual is within target_c, else the best one, which must be within limit_c."""
     temps, freqs = _points(temps, freqs)
     if temps.min() > low or temps.max() < high:

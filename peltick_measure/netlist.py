@@ -30,7 +30,9 @@ def read_subcircuits(paths):
                 if target.is_file():
                     read(target)
             elif keyword == ".subckt" and len(words) > 1:
-                current = found.setdefault(words[1].lower(), [])
+                # ngspice keeps the first definition of a name
+                name = words[1].lower()
+                current = [] if name in found else found.setdefault(name, [])
             elif keyword == ".ends":
                 current = None
             elif current is not None and keyword.startswith("x"):
@@ -65,36 +67,24 @@ def _number(text):
     return float(match[1]) * SUFFIX.get(match[2] or "", 1.0)
 
 
-def _mosfets(subcircuits, name, path):
+def _mosfets(subcircuits, name, path, within):
+    """(instance path, subcircuits passed through, model, gate area) of every kit MOSFET below name."""
     for instance, model, params in subcircuits.get(name, []):
         if MOSFET.fullmatch(model):
             width, length = _number(params.get("w", "")), _number(params.get("l", ""))
-            yield path + (instance,), model, (width or 0) * (length or 0)
+            yield path + (instance,), within, model, (width or 0) * (length or 0)
         elif model in subcircuits:
-            yield from _mosfets(subcircuits, model, path + (instance,))
+            yield from _mosfets(subcircuits, model, path + (instance,), within + (model,))
 
 
 def mismatch_probe(paths, top="peltick_analog", instance="xdut", block="peltick_bgr", parameter="delvto"):
-    """An ngspice reference to a per-device parameter of the largest PMOS in block (else any MOSFET under top)."""
+    """An ngspice reference to a per-device parameter of the largest PMOS in block, else of any MOSFET under top."""
     subcircuits = read_subcircuits(paths)
     if top not in subcircuits:
         raise MeasureError(f"no subcircuit {top} in {', '.join(map(str, paths))}")
-    inside = [(path, model, area) for path, model, area in _mosfets(subcircuits, top, (instance,))]
-    if not inside:
+    devices = list(_mosfets(subcircuits, top, (instance,), ()))
+    if not devices:
         raise MeasureError(f"{top} holds no kit MOSFET")
-    in_block = [item for item in inside if any(name == block for name in _subcircuit_path(subcircuits, top, item[0][1:]))]
-    pmos = [item for item in in_block if MOSFET.fullmatch(item[1])[1].lower() == "p"]
-    path, model, _ = max(pmos, key=lambda item: item[2]) if pmos else inside[0]
+    pmos = [device for device in devices if block in device[1] and MOSFET.fullmatch(device[2])[1].lower() == "p"]
+    path, _, model, _ = max(pmos, key=lambda device: device[3]) if pmos else devices[0]
     return f"@m.{'.'.join(path)}.m{model}[{parameter}]"
-
-
-def _subcircuit_path(subcircuits, top, instances):
-    """The subcircuit names along a path of instances below top."""
-    names, current = [], top
-    for instance in instances:
-        model = next((model for name, model, _ in subcircuits.get(current, []) if name == instance), None)
-        if model is None:
-            break
-        names.append(model)
-        current = model
-    return names

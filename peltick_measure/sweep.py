@@ -37,13 +37,16 @@ def design_hz(temp):
 class Timing:
     """How long each CHOP state runs: a settling time, then enough time for periods whole periods.
 
-    The counting time allows for an oscillator as slow as slowest times the design frequency.
+    The counting time gives periods whole periods down to slowest times the design frequency. A
+    mismatch sample can put one CHOP state far lower, so a state is still measured from as few as
+    least periods (down to about 0.42 times the design frequency) rather than failing the run.
     """
 
     settle_start: float = 1.5e-6
     settle_toggle: float = 2e-6
     periods: int = 4
-    slowest: float = 0.75
+    least: int = 2
+    slowest: float = 0.7
     step: float = 2e-9
     edge: float = 1e-9
 
@@ -74,6 +77,7 @@ class Point:
     run: Run
     low_hz: float
     high_hz: float
+    counted: int = 0
     probe: float = math.nan
 
     @property
@@ -91,7 +95,7 @@ class Sweep:
     points: dict
     notes: list
     cpu_seconds: float
-    periods: float
+    simulated_periods: float
 
     def __getitem__(self, name):
         return self.points[name]
@@ -113,11 +117,10 @@ def deck(runs, includes, timing, probe=None, title="peltick_analog temperature s
              f"vlogic vlogic 0 {first.supply:g}",
              f"vchop chop_in 0 pulse(0 {first.supply:g} {timing.toggle(first.temp):.12g} {timing.edge:g} {timing.edge:g} 1 2)",
              "",
-             "* PWRUP held high and CHOP driven through kit buffers on the logic supply, OSC loaded by a buffer",
+             "* PWRUP held high and CHOP driven through kit buffers on the logic supply",
              f"xpwrup vlogic 0 0 vlogic vlogic pwrup {BUFFER}",
              f"xchop chop_in 0 0 vlogic vlogic chop {BUFFER}",
              "xdut vdd 0 pwrup chop osc peltick_analog",
-             f"xload osc 0 0 vlogic vlogic osc_load {BUFFER}",
              "",
              ".control",
              "set num_threads=1",
@@ -158,12 +161,13 @@ def measure(record, run, timing):
     if abs(rise - timing.toggle(run.temp)) > 50e-9:
         raise MeasureError(f"{record.path.name}: CHOP rose at {rise:.4g} s, not at {timing.toggle(run.temp):.4g} s")
 
+    windows = [(timing.settle_start, rise), (rise + timing.settle_toggle, record.end + 1e-12)]
     try:
-        low = signals.frequency(time, osc, level, timing.settle_start, rise, timing.periods)
-        high = signals.frequency(time, osc, level, rise + timing.settle_toggle, record.end + 1e-12, timing.periods)
+        low, high = (signals.frequency(time, osc, level, start, stop, timing.least) for start, stop in windows)
     except MeasureError as error:
         raise MeasureError(f"{record.path.name}: {error}") from None
-    return Point(run, low, high)
+    counted = min(signals.count_rising(time, osc, level, start, stop) - 1 for start, stop in windows)
+    return Point(run, low, high, counted)
 
 
 def check_log(text, runs):
@@ -222,5 +226,5 @@ def simulate(folder, runs, includes, timing=Timing(), probe=None, name="sweep"):
         points[run.name] = measure(record, run, timing)
         points[run.name].probe = values.get(run.name, math.nan)
     cpu = usage.ru_utime + usage.ru_stime
-    periods = sum(point.freq_hz * timing.stop(point.run.temp) for point in points.values())
-    return Sweep(points, notes, cpu, periods)
+    simulated = sum(point.freq_hz * timing.stop(point.run.temp) for point in points.values())
+    return Sweep(points, notes, cpu, simulated)

@@ -63,16 +63,12 @@ def read_wrdata(path, needed=(), min_rows=2):
     rows = lines[1:]
     if len(rows) < min_rows:
         raise MeasureError(f"{path} holds {len(rows)} rows, fewer than {min_rows}")
-    for number, row in enumerate(rows, start=2):
+    for number, row in enumerate(rows, start=1):
         if len(row) != len(names):
-            raise MeasureError(f"{path} line {number} has {len(row)} values for {len(names)} names")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        bad = next(number for number, row in enumerate(rows, start=2) if not all(map(_is_number, row)))
-        raise MeasureError(f"{path} line {bad} is not numeric") from None
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds a value that is not finite")
+            raise MeasureError(f"{path} row {number} has {len(row)} values for {len(names)} names")
+        if not all(map(_is_number, row)):
+            raise MeasureError(f"{path} row {number} is not numeric: {' '.join(row)}")
+    table = np.array(rows, dtype=float)
     if np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path}: the scale {names[0]} runs backwards")
     if table[-1, 0] <= table[0, 0]:
@@ -87,6 +83,6 @@ def read_wrdata(path, needed=(), min_rows=2):
 
 def _is_number(word):
     try:
-        return math.isfinite(float(word))
+        return math.isfinite(float(word)) and "_" not in word
     except ValueError:
         return False

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import Curve, MeasureError, fit_curve, load_curve, save_curve  # noqa: E402
+from peltick_measure import Curve, MeasureError, fit_curve, load_curve, save_curve
 
 CASES = Path(__file__).resolve().parent / "cases"
 TEMPS = [-40, -28, -18, 0, 18, 35, 53, 62, 80, 90, 108, 117, 125]

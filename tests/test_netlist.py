@@ -5,8 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import MeasureError  # noqa: E402
-from peltick_measure.netlist import mismatch_probe, read_subcircuits  # noqa: E402
+from peltick_measure import MeasureError
+from peltick_measure.netlist import mismatch_probe, read_subcircuits
 
 CASES = Path(__file__).resolve().parent / "cases" / "netlist"
 

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import (MeasureError, count_rising, crossings, first_edge, frequency, last_edge,  # noqa: E402
+from peltick_measure import (MeasureError, count_rising, crossings, first_edge, frequency, last_edge,
                              settling_time, value_at)
 
 VDD = 1.8

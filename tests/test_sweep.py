@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import MeasureError, read_wrdata  # noqa: E402
-from peltick_measure.sweep import Run, Timing, check_log, deck, design_hz, measure, probes, simulate  # noqa: E402
+from peltick_measure import MeasureError, read_wrdata
+from peltick_measure.sweep import Run, Timing, check_log, deck, design_hz, measure, probes, simulate
 
 CASES = Path(__file__).resolve().parent / "cases"
 TIMING = Timing()
@@ -55,7 +55,7 @@ def test_design_frequencies():
 def test_timing_leaves_room_for_the_periods():
     for temp in (-40, 27, 125):
         counting = TIMING.stop(temp) - TIMING.toggle(temp) - TIMING.settle_toggle
-        assert TIMING.periods + 1 <= counting * 0.75 * design_hz(temp) < TIMING.periods + 1.01
+        assert TIMING.periods + 1 <= counting * TIMING.slowest * design_hz(temp) < TIMING.periods + 1.01
         assert counting * 1e9 == pytest.approx(round(counting * 1e9), abs=1e-6)
         assert TIMING.toggle(temp) - TIMING.settle_start == pytest.approx(counting)
     assert TIMING.stop(-40) > TIMING.stop(125)
@@ -97,6 +97,14 @@ def test_each_chop_state_is_measured_after_settling(tmp_path):
     assert point.offset < 0
 
 
+def test_a_slow_state_is_measured_from_fewer_periods(tmp_path):
+    run = Run("at_27c", 27, 1.8)
+    path = write(tmp_path / "slow.dat", oscillator(run, 3e6, 1.8e6))
+    point = measure(read_wrdata(path, ["osc", "chop"]), run, TIMING)
+    assert point.high_hz == pytest.approx(1.8e6, rel=1e-6)
+    assert 2 <= point.counted <= 3
+
+
 @pytest.mark.parametrize("case", ["short", "no toggle", "late toggle", "slow", "two toggles"])
 def test_measure_failures(tmp_path, case):
     run = Run("at_27c", 27, 1.8)
@@ -108,7 +116,7 @@ def test_measure_failures(tmp_path, case):
     elif case == "late toggle":
         columns = oscillator(run, 3e6, 3e6, toggle=TIMING.toggle(27) + 0.3e-6)
     elif case == "slow":
-        columns = oscillator(run, 1.5e6, 1.5e6)
+        columns = oscillator(run, 3e6, 0.8e6)
     else:
         time = columns["time"]
         columns["v(chop)"] = np.where((time > TIMING.toggle(27)) & (time < TIMING.toggle(27) + 0.5e-6), 1.8, 0.0)

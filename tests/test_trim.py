@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import Curve, MeasureError, trim, worst  # noqa: E402
+from peltick_measure import Curve, MeasureError, trim, worst
 
 TEMPS = [-40, -10, 10, 27, 45, 70, 100, 125]
 # 0.005 (T - 27) - 1e-5 (T - 27)**2 written out in powers of T

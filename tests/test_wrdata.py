@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import MeasureError, read_wrdata  # noqa: E402
+from peltick_measure import MeasureError, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 

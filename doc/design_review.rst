@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it
+by hand. A second reading of the plan and the specification added cases S1 to S4. Each
+finding below names the case that fails, the fix that the design now carries (or why it
+has none) and the bench or run that covers it. The figures of the runs are in
+``doc/review_runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - critical
+     - With CHOP high the OTA inputs and the diode-connected load were swapped but OTAOUT
+       stayed on one drain, so in that state it sat on the diode node. The first stage lost
+       its gain and its sign, and the loop lost control of I_PTAT.
+     - A third switch set in peltick_ota puts OTAOUT on the drain that is not
+       diode-connected in both states.
+     - loop bench in both states, phase_margin takes the worse one; osc bench prints the
+       frequency of each state.
+   * - R2
+     - critical
+     - A threshold mismatch between the two branch sources adds a constant to delta-VBE
+       outside the chopper (about 0.65 C per mV), and a weak-inversion ramp copy gives an
+       error that goes as 1/T and survives the trim.
+     - The branch sources are swapped on CHOP after their cascodes. Branch sources and the
+       ramp copy are 4.5 um by 9 um (40.5 um2) at about 0.27 V overdrive.
+     - trim_error_mismatch; the 10-sample tempco runs at tt with and without the swap.
+   * - R3
+     - critical
+     - At slow, 1.7 V, -40 C the ramp climbs about 1.2 mV/ns, the PTAT tails lose a third
+       of their current and a heavy first-stage node gave about 7 ns of comparator delay.
+     - The comparator takes about 28 uA at 27 C with over 80% in its first stage, a clamped
+       first-stage node near 22 fF and an input pair for about 3 mV of offset sigma.
+     - comparator_delay at every corner; active_current at tt.
+   * - R4
+     - critical
+     - A model built from I_PTAT, V_CTAT and the comparator delay alone misses the
+       capacitance that the comparator, the drains and the wires add to VC, and the reset
+       interval, so it reads 5 to 10% high.
+     - The model takes the effective ramp capacitance and the reset interval from the same
+       corner's runs.
+     - model_agreement, not built yet and on the pending list.
+   * - R5
+     - major
+     - At fast, 1.9 V, 125 C minimum inverters in the delay chain, OSC buffer and local
+       complements leak tens of nA each.
+     - Every CMOS stage in peltick_analog uses L of 0.5 um or more or sits behind a
+       PWRUP-switched device, and its input is held at a rail while powered down.
+     - idle_current at fast from the osc bench, with the real chain and kit buffers.
+   * - R6
+     - major
+     - A linear table evaluated only at its own nodes hides interpolation error (about
+       1.3 C at 105 C).
+     - The typical curve is a polynomial of ln f fitted to fifteen typical temperatures,
+       none of which is a tempco temperature except 27 C.
+     - tempco at tt prints the fit residual; the fine model sweep comes with the model.
+   * - R7
+     - major
+     - At slow and -40 C one count is 1.6 C, which the trim_error row (from settled
+       frequency) cannot see.
+     - The analog error budget is held to 3.5 C. S1 below changes how the reading is
+       averaged.
+     - conversion at slow; a model figure for reading error with quantization comes with
+       the model.
+   * - R8
+     - major
+     - CHOP toggled on every clock edge inside a test-mode GATE, so a window saw one state
+       or a toggle transient.
+     - In test mode CHOP toggles only after a synchronised GATE fall.
+     - logic_bench; testmode bench, whose GATE lies wholly in one state.
+   * - R9
+     - major
+     - GATE counted the start-up burst when it rose with TESTEN, TESTEN falling mid-GATE
+       stopped the oscillator with the counter enabled, and TESTOUT could be left high.
+     - The GATE path is armed one CLK period after PWRUP rises, TESTEN falling holds PWRUP
+       until the OSC domain has closed the window, and TESTOUT is gated by the
+       synchronised TESTEN with its divider cleared outside test mode.
+     - logic_bench sequences; the testmode bench raises GATE before TESTEN.
+   * - R10
+     - major
+     - A 1 us START pulse was missed by a 30.5 us clock, and a stale DONE handed back the
+       old COUNT.
+     - An asynchronous set flip-flop catches the START edge and clears DONE at once.
+     - logic_bench with short START pulses at many clock phases, START held across DONE and
+       START during a conversion.
+   * - R11
+     - major
+     - Separate tempco transients and faults that rerun mismatch rows took CI past
+       30 minutes.
+     - One ngspice process a tempco point loops over the temperatures, each from its
+       operating point with CHOP toggled inside it.
+     - CPU seconds per oscillator period and per bench from the full sign-off run.
+   * - R12
+     - major
+     - R1 at the low resistor corner shifts V_EB by about 5.5 mV, which leaves 0.9 C after
+       trim.
+     - The budget carries 0.9 C for it.
+     - trim_error at fast and slow.
+   * - S1
+     - major
+     - A conversion starts the oscillator from reset one clock period before the window,
+       so every conversion sees the same phase and averaging does not dither the last
+       count. With one count of trim error at 27 C and one in the reading, the total can
+       pass 5 C.
+     - Not built yet. The trim procedure will read test-mode GATE windows of about
+       0.5 ms, an even number of them so both chopper states are averaged, and the
+       budget will carry one full count a reading. The datasheet is on the pending list.
+     - datasheet and model (pending).
+   * - S2
+     - major
+     - The tempco bench took its trim from a 27 C run at the corner's own supply, so a
+       frequency shift with supply was absorbed into the gain factor.
+     - tempco first simulates 27 C at 1.8 V with the same process and mismatch draw, takes
+       k from it, and then evaluates all eight temperatures at the corner's supply.
+     - trim_error and trim_error_mismatch at slow (1.7 V) and fast (1.9 V).
+   * - S3
+     - major
+     - Test mode defined no point at which COUNT is valid, nor a minimum GATE low time, so
+       a tester could read a running counter or skip a chopper state.
+     - COUNT is loaded in the OSC domain after each synchronised GATE fall and DONE marks
+       it. The minimum GATE low time is 6 us, which covers the synchroniser and 5 us of
+       settling after the CHOP toggle.
+     - logic_bench with consecutive 10 us GATE windows; testmode bench.
+   * - S4
+     - minor
+     - A START edge during a conversion left it open whether DONE should rise at the end
+       of that conversion.
+     - DONE stays low from any START edge until the conversion that serves it ends. An
+       edge in the settling period is served by the running conversion, whose window
+       opens after it; an edge in the window or the hold ends that conversion without
+       DONE and starts another.
+     - logic_bench.
+
+The review found the following sound, and the benches bear it out: the frequency at
+typical, V_CTAT between 0.50 and 0.81 V, the loop's polarity through the NMOS driver, OTA
+and mirror headroom at slow and cold, the ramp top against the cascoded mirror, the reset
+residue, the window synchroniser, the counter's range and offset cancellation by chopping.
