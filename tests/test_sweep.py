@@ -69,7 +69,7 @@ def test_deck_runs_each_temperature_in_order():
     assert re.findall(r"alter vana dc=(\S+)", text) == ["1.8", "1.7", "1.7"]
     assert re.findall(r"wrdata (\S+) v\(osc\) v\(chop\)", text) == ["trim.dat", "at_m40c.dat", "at_125c.dat"]
     assert len(re.findall(r"(?m)^tran ", text)) == 3
-    assert len(re.findall(r"(?m)^x\w+ .* sky130_fd_sc_hd__buf_2$", text)) == 3
+    assert len(re.findall(r"(?m)^x\w+ .* sky130_fd_sc_hd__buf_2$", text)) == 2
     assert "xdut vdd 0 pwrup chop osc peltick_analog" in text
     assert text.count("print probe_") == 3
     assert text.index(".control") < text.index("tran") < text.index(".endc")
