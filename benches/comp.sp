@@ -44,6 +44,7 @@ while cycle <= 4
   let cycle = cycle + 1
 end
 echo "delay_ns = $&worst"
+rusage time
 .endc
 
 .end

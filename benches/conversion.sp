@@ -42,5 +42,6 @@ let count11 = v(count11)
 set wr_singlescale
 set wr_vecnames
 wrdata count.dat osc chop gate done count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
+rusage time
 .endc
 .end

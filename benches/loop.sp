@@ -60,5 +60,6 @@ let pm_deg = pm0_deg
 print pm_deg
 let pm_deg = pm1_deg
 print pm_deg
+rusage time
 .endc
 .end

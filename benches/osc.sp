@@ -28,5 +28,6 @@ let chop_split_pct = 100*(freq_chop1_mhz-freq_chop0_mhz)/freq_mhz
 let active_ua = -iact*1e6
 let idle_na = -iidle*1e9
 print freq_chop0_mhz freq_chop1_mhz freq_mhz chop_split_pct active_ua idle_na
+rusage time
 .endc
 .end

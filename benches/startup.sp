@@ -20,5 +20,6 @@ set wr_vecnames
 wrdata startup.dat pwrup vr1
 meas tran vr1_final avg vr1 from=10u to=12u
 print vr1_final
+rusage time
 .endc
 .end

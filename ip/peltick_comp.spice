@@ -4,20 +4,20 @@
 
 * first stage
 XMtail tail VGC VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=1 nf=15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 15 copies of VGC, 24 uA at 27 C
-XMinp mirror INP tail tail sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ 2.8 mV pair sigma, L=1 keeps the drain small
-XMinm first INM tail tail sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ matches XMinp
-XMmirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8 ps=17.16 $ low Vgs leaves the pair headroom at VCTAT = 0.5 V
-XMload first mirror VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8 ps=17.16 $ matches XMmirror
+XMinp mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ 2.8 mV pair sigma, body on VDD
+XMinm first INM tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ matches XMinp
+XMmirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low Vgs leaves the pair headroom at VCTAT = 0.5 V
+XMload first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches XMmirror
 
 * Clamp on the first-stage output. XMclamp draws its current from the tail, not from VDD, so the clamp costs no
 * supply current. While INP is below INM it holds node first about 0.15 V under the trip point of XMgain.
 XMclamp first clamp tail VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=2 ad=0.2175 as=0.435 pd=1.5 ps=4.16 $ small, to keep node first light
 XMclampbias clamp VGC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy of VGC
 XMshift clamp clamp replica VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ sets the wait below the trip point
-XMreplica replica replica VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ XMgain at its trip current density
+XMreplica replica replica VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ XMgain at its trip current density
 
 * second stage
-XMgain second first VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on node first
+XMgain second first VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on node first
 XMsource second VGC VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8 ps=17.16 $ two copies of VGC, 3.2 uA at 27 C
 
 * output inverter

@@ -20,10 +20,10 @@ XMpdn powerdown PWRUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.
 * keeps it above 2 ns at the fast corner. TRIP is held low in power-down, so every stage input sits at a rail.
 XMdelay1p delay1 TRIP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on TRIP
 XMdelay1n delay1 TRIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on TRIP
-XMdelay2p delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 sets the delay
-XMdelay2n delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=1 sets the delay
-XMdelay3p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 sets the delay
-XMdelay3n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=1 sets the delay
+XMdelay2p delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ chain stages at L=0.5 keep the added time per period short
+XMdelay2n delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ chain stages at L=0.5 keep the added time per period short
+XMdelay3p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ chain stages at L=0.5 keep the added time per period short
+XMdelay3n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ chain stages at L=0.5 keep the added time per period short
 XMdrivep reset delay3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset gate
 XMdriven reset delay3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the reset gate
 
