@@ -3,10 +3,13 @@
 .subckt peltick_comp VDD VSS PWRUP INP INM VGC OUT
 
 * first stage
+* The pair's n-well sits on VDD and the NMOS load is low-Vt. Both keep the device on INP out of triode while
+* VC starts its ramp at VSS, so the ramp no longer charges a channel whose size changes with process corner.
+* The fixed well also keeps the tail's swing from coupling into VCTAT.
 XMtail tail VGC VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=1 nf=15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 15 copies of VGC, 24 uA at 27 C
-XMinp mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ 2.8 mV pair sigma, body on VDD
+XMinp mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ 2.8 mV pair sigma, L=1 keeps the drain small
 XMinm first INM tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ matches XMinp
-XMmirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low Vgs leaves the pair headroom at VCTAT = 0.5 V
+XMmirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low Vgs holds node mirror below the INP device's triode edge
 XMload first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches XMmirror
 
 * Clamp on the first-stage output. XMclamp draws its current from the tail, not from VDD, so the clamp costs no
@@ -17,7 +20,7 @@ XMshift clamp clamp replica VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 ad=0.6525 a
 XMreplica replica replica VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ XMgain at its trip current density
 
 * second stage
-XMgain second first VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on node first
+XMgain second first VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on node first, low-Vt to trip near the low-Vt mirror level
 XMsource second VGC VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8 ps=17.16 $ two copies of VGC, 3.2 uA at 27 C
 
 * output inverter

@@ -3,7 +3,7 @@
 peltick is a duty-cycled temperature sensor macro for SKY130. A bandgap core with a 1:8 pair of
 PNPs gives a PTAT current and a CTAT voltage. The current charges a MIM capacitor up to the
 voltage, a comparator resets the capacitor, and so the oscillator runs faster as the die gets
-warmer: about 1.9 MHz at -40 C, 2.7 MHz at 27 C and 4.1 MHz at 125 C (typical). The control
+warmer: about 1.9 MHz at -40 C, 2.7 MHz at 27 C and 4.6 MHz at 125 C (typical). The control
 logic powers the analog part up for one period of the 32.768 kHz clock, counts oscillator
 edges over the next two periods and powers down again, so the macro draws no analog current
 between readings. The OTA and both branch sources of the bandgap are chopped: the two count
@@ -26,11 +26,30 @@ periods see opposite signs of their offsets, and the count averages them away.
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | result | corner | run |
+|---|---|---|---|---|
+| frequency at 27 C, 1.8 V | 2.08 to 3.47 MHz | 2.739 MHz | tt | CI, e6bac23 |
+| error after one-point trim | 5 C (stretch 2 C) | 0.73 C | worst of tt, slow, fast | CI, e6bac23 |
+| error after trim, 10 mismatch samples | 5 C | 1.42 C | fast, sample 6 (worst of 30) | CI, e6bac23 |
+| comparator delay | 5 ns | 3.15 ns | slow | CI, e6bac23 |
+| start-up to 2% of I_PTAT | 5 us (stretch 2 us) | 3.49 us | slow | CI, e6bac23 |
+| loop phase margin, both chopper states | 45 deg | 54.0 deg | tt | CI, e6bac23 |
+| idle current, 125 C, 1.9 V | 200 nA | 2.2 nA | fast | CI, e6bac23 |
+| active current at 27 C, 1.8 V | 50 uA | 38.8 uA | tt | CI, e6bac23 |
+| test-mode count, 10 us GATE | 1 count | 0.83 count | slow | CI, e6bac23 |
+| conversion, START to DONE | 1 count | 0.18 count (COUNT 167) | tt | CI, e6bac23 |
+| conversion at every corner | 1 count | 0.50 count | slow | CI, e6bac23 |
+| logic bench and reset test | 0 failures | 0 | Icarus | CI, e6bac23 |
+| model agreement | 2% | not built | | pending |
+| logic flow slack and violations | 0 ns, 0 | not built | | pending |
+
+"CI, e6bac23" is `bash .ci/run` on a clean clone of commit e6bac23, which ran `signoff run
+signoff/peltick.toml` whole and ended `SIGNOFF OPEN` (the open rows are the pending ones). The
+start-up stretch goal of 2 us is missed at tt (2.71 us) and slow (3.49 us).
 
 Every figure above is from the schematic (transistors with estimated wire loads; no block is
-drawn yet). The run is the full `signoff run signoff/peltick.toml` of the commit named in the
-table, with the logic in Icarus through ngspice's d_cosim where a row names it.
+drawn yet), with the logic in Icarus through ngspice's d_cosim in the test-mode and conversion
+rows. The review runs and the CPU time of each bench are in `doc/review_runs.rst`.
 
 ## Using it
 
