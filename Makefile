@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/peltick_ctrl.vvp
 
-.PHONY: all rtl test pytest logic signoff conversion curve review clean
+.PHONY: all deps rtl test pytest logic signoff conversion curve review clean
 
 all: rtl
 
@@ -16,13 +16,17 @@ $(VVP): rtl/peltick_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-pytest:
+# the Python packages that the benches' scripts and the tests import
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 logic:
 	bash benches/logic.sh
 
-signoff: rtl
+signoff: deps rtl
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -31,7 +35,7 @@ signoff: rtl
 test: rtl pytest signoff
 
 # one conversion at typical, COUNT printed
-conversion: rtl
+conversion: deps rtl
 	$(SIGNOFF) sim signoff/peltick.toml conversion --corner tt
 
 # the typical curve; its table is committed
