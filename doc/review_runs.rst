@@ -30,19 +30,20 @@ Branch swap against mismatch (R2)
 
 ``make review`` runs tempco at tt over 10 mismatch samples twice: on the design, and on a copy
 with ``tests/cases/review/no_branch_swap.patch`` applied, which holds the branch sources in their
-CHOP-low places. This run used the circuit of commit 161b648, before the comparator change of
-commit 0c10dba.
+CHOP-low places. The table is from ``make review`` on commit fc6965a, whose circuit and curve
+are those of e6bac23.
 
 =====================  ===================  ==================
 tt, 10 samples         with the swap        without the swap
 =====================  ===================  ==================
-error after trim       0.21 to 1.09 C       0.05 to 1.41 C
-sigma after trim       0.32 C               0.46 C
-error before trim      0.24 to 4.61 C       0.37 to 7.74 C
-sigma before trim      1.30 C               2.30 C
+error after trim       0.16 to 0.75 C       0.06 to 1.31 C
+sigma after trim       0.16 C               0.38 C
+error before trim      0.29 to 2.64 C       0.61 to 7.10 C
+sigma before trim      0.73 C               1.91 C
 =====================  ===================  ==================
 
-REVIEW2_PLACEHOLDER
+The same pair of runs on the circuit of commit 161b648, before the comparator change, gave
+0.21 to 1.09 C with the swap and 0.05 to 1.41 C without it (sigma 0.32 and 0.46 C).
 
 Comparator delay and active current (R3)
 ----------------------------------------
@@ -74,8 +75,8 @@ slow    1.48270 MHz    1.48270 MHz     0.001%
 fast    5.97249 MHz    5.97251 MHz     0.0003%
 ======  =============  ==============  ==========
 
-The slow line is from ``signoff sim signoff/peltick.toml osc --corner slow`` on the circuit of
-commit e6bac23 (CI runs the osc bench at tt and fast only). With mismatch the states split by
+The slow line is from ``make review`` on commit fc6965a (CI runs the osc bench at tt and fast
+only). With mismatch the states split by
 far more: over 10 samples at tt the tempco bench saw the two states differ by up to 66% at
 -40 C with the first OTA pair (W 8 um), and by up to 32% after it was widened to 32 um. The
 count averages the two states.

@@ -33,7 +33,7 @@ In the conversion bench, ngspice rejected time steps after Icarus had already ad
 The conversion bench first stopped at 175 us. The reset synchroniser and the START synchroniser each take two CLK edges, so PWRUP rose only on the sixth CLK rise (124 us) and DONE came at 231 us. Fix: the bench runs to 236 us. The idle part costs little.
 
 ## Trim error of 3.5 C at slow and fast
-The first whole circuit met trim_error at tt (0.04 C) but gave 3.6 C at slow and 3.3 C at fast, with 4.6 C in one fast mismatch sample. Operating points of the bandgap alone showed that I_PTAT/V_CTAT kept its shape across corners (0.2 C at most), so the error came from the oscillator. The comparator's input device on VC is strongly on while VC is low, and its gate took 110 fF (slow) to 180 fF (fast) at VC = 0, falling to 3 fF above 0.4 V. That charge acts as a shift of the threshold that differs between corners, and a threshold shift changes the slope of ln f(T). Fix: the comparator's input pair has its body on VDD, its NMOS load and gain stage are low-Vt, and the two middle stages of the delay chain are at L 0.5 instead of 1, which shortens the time added every period. In the tempco runs that found it, the error fell to 0.5 C at slow and 0.7 C at fast, and to 1.4 C in the worst of 10 mismatch samples at each corner.
+The first whole circuit met trim_error at tt (0.04 C) but gave 3.6 C at slow and 3.3 C at fast, with 4.6 C in one fast mismatch sample. Operating points of the bandgap alone showed that I_PTAT/V_CTAT kept its shape across corners (0.2 C at most), so the error came from the oscillator. The comparator's input device on VC sat in deep triode while VC was low, because its drain (the NMOS diode node, 0.65 to 0.70 V) was above its gate by more than a threshold. The ramp had to charge that channel every cycle: the INP port showed 110 fF (slow) to 180 fF (fast) at VC = 0, falling to 3 fF above 0.4 V, and the charge drawn up to the trip ranged from 4 fC (slow, -40 C) to 58 fC (fast, 125 C). That charge acts as a shift of the threshold that differs between corners, and a threshold shift changes the slope of ln f(T). Fix: the comparator's input pair has its n-well on VDD and its NMOS load is low-Vt, which keep the device out of triode, the gain stage is low-Vt to trip at the lower first-stage level, and the two middle stages of the delay chain are at L 0.5 instead of 1, which shortens the time added every period. In the tempco runs that found it, the error fell to 0.5 C at slow and 0.7 C at fast, and to 1.4 C in the worst of 10 mismatch samples at each corner.
 
 ## Loop bench operating point
 With the oscillator running, the loop bench's operating point had no solution and ngspice fell back to a transient, so the small-signal loop was taken around whatever state that left. Fix: the loop bench holds VC at 0.35 V through a source, so the comparator rests in its waiting state and the operating point converges.
