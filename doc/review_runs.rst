@@ -45,6 +45,15 @@ sigma before trim      0.73 C               1.91 C
 The same pair of runs on the circuit of commit 161b648, before the comparator change, gave
 0.21 to 1.09 C with the swap and 0.05 to 1.41 C without it (sigma 0.32 and 0.46 C).
 
+Supply between trim and use (S2)
+--------------------------------
+
+tempco trims at 27 C and 1.8 V and then reads at the corner's own supply. At 27 C the frequency
+moves from 2.16051 MHz at 1.8 V to 2.15624 MHz at 1.7 V (slow) and from 3.59486 to 3.60210 MHz
+at 1.9 V (fast), about 0.2% for 100 mV, which reads as -0.37 C and +0.38 C. These are part of
+the trim_error figures of the CI run (0.47 C at slow and 0.73 C at fast at their worst
+temperature).
+
 Comparator delay and active current (R3)
 ----------------------------------------
 
