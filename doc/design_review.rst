@@ -39,7 +39,7 @@ has none) and the bench or run that covers it. The figures of the runs are in
        of their current and a heavy first-stage node gave about 7 ns of comparator delay.
      - The comparator takes about 28 uA at 27 C with over 80% in its first stage, a clamped
        first-stage node near 22 fF and an input pair sized for 2.8 mV of offset sigma (4.9 mV
-       for the whole comparator in 11 tt samples, which reads as about 0.8 C after trim).
+       for the whole comparator in 11 tt samples, scratch runs).
      - comparator_delay at every corner; active_current at tt.
    * - R4
      - critical
