@@ -27,8 +27,8 @@ xpwrup pwrup_logic VSS VSS VDDL VDDL PWRUP sky130_fd_sc_hd__buf_2
 xchop chop_logic VSS VSS VDDL VDDL CHOP sky130_fd_sc_hd__buf_2
 
 * XSPICE bridges and d_cosim default to 1 ns delays, so every delay is set here.
-.model ctrl_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
-.model ctrl_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=0.2n t_fall=0.2n
+.model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
 .model ctrl_logic d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/rtl/peltick_ctrl.vvp"]
 
 .ends peltick_ctrl_cosim
