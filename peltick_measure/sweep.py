@@ -37,12 +37,17 @@ def design_hz(temp):
 class Timing:
     """How long each CHOP state runs: a settling time, then enough time for periods whole periods.
 
+    Each run starts powered down, so its operating point is a real DC solution, and PWRUP rises
+    at powerup. The first state is counted from settle_start, which leaves the specification's
+    5 us of start-up after the edge.
+
     The counting time gives periods whole periods down to slowest times the design frequency. A
     mismatch sample can put one CHOP state far lower, so a state is still measured from as few as
     least periods (down to about 0.42 times the design frequency) rather than failing the run.
     """
 
-    settle_start: float = 1.5e-6
+    powerup: float = 0.1e-6
+    settle_start: float = 5.5e-6
     settle_toggle: float = 2e-6
     periods: int = 4
     least: int = 2
@@ -112,13 +117,14 @@ def deck(runs, includes, timing, probe=None, title="peltick_analog temperature s
              "* At the default reltol the OSC edges land on whole time steps, which moves f by 0.1%.",
              ".options reltol=1e-4",
              *includes, "",
-             "* supplies and CHOP",
+             "* supplies, PWRUP and CHOP",
              f"vana vdd 0 {first.supply:g}",
              f"vlogic vlogic 0 {first.supply:g}",
-             f"vchop chop_in 0 pulse(0 {first.supply:g} {timing.toggle(first.temp):.12g} {timing.edge:g} {timing.edge:g} 1 2)",
+             f"vpwrup pwrup_in 0 {_pulse(first.supply, timing.powerup, timing.edge)}",
+             f"vchop chop_in 0 {_pulse(first.supply, timing.toggle(first.temp), timing.edge)}",
              "",
-             "* PWRUP held high and CHOP driven through kit buffers on the logic supply",
-             f"xpwrup vlogic 0 0 vlogic vlogic pwrup {BUFFER}",
+             "* PWRUP and CHOP through kit buffers on the logic supply",
+             f"xpwrup pwrup_in 0 0 vlogic vlogic pwrup {BUFFER}",
              f"xchop chop_in 0 0 vlogic vlogic chop {BUFFER}",
              "xdut vdd 0 pwrup chop osc peltick_analog",
              "",
@@ -132,7 +138,8 @@ def deck(runs, includes, timing, probe=None, title="peltick_analog temperature s
                   f"* {run.name}: {run.temp:g} C, {run.supply:g} V",
                   f"alter vana dc={run.supply:g}",
                   f"alter vlogic dc={run.supply:g}",
-                  f"alter @vchop[pulse] = [ 0 {run.supply:g} {timing.toggle(run.temp):.12g} {timing.edge:g} {timing.edge:g} 1 2 ]",
+                  f"alter @vpwrup[pulse] = [ {_pulse(run.supply, timing.powerup, timing.edge, bare=True)} ]",
+                  f"alter @vchop[pulse] = [ {_pulse(run.supply, timing.toggle(run.temp), timing.edge, bare=True)} ]",
                   f"option temp={run.temp:g}",
                   f"tran {timing.step:g} {timing.stop(run.temp):.12g}",
                   f"wrdata {run.name}.dat v(osc) v(chop)"]
@@ -141,6 +148,12 @@ def deck(runs, includes, timing, probe=None, title="peltick_analog temperature s
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _pulse(level, start, edge, bare=False):
+    """One rising edge that stays high for the rest of the run."""
+    values = f"0 {level:g} {start:.12g} {edge:g} {edge:g} 1 2"
+    return values if bare else f"pulse({values})"
 
 
 def measure(record, run, timing):
@@ -171,16 +184,17 @@ def measure(record, run, timing):
 
 
 def check_log(text, runs):
-    """Raise on any ngspice error, or when the analyses were not the runs asked for. Returns notes."""
+    """Raise on any ngspice error, on an operating point that needed the transient fallback, or
+    when the analyses were not the runs asked for. Returns notes."""
     if found := [line.strip() for line in text.splitlines() if ERRORS.search(line)]:
         raise MeasureError("ngspice: " + "; ".join(found[:3]))
     temps = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
     if len(temps) != len(runs) or any(abs(temp - run.temp) > 1e-6 for temp, run in zip(temps, runs)):
         raise MeasureError(f"ngspice ran {len(temps)} analyses at {temps}, not the {len(runs)} asked for")
-    notes = []
     if "Transient op" in text:
-        notes.append("an operating point converged only through the transient fallback")
-    return notes
+        raise MeasureError("an operating point converged only through the transient fallback, "
+                           "so a run did not start from the powered-down state")
+    return []
 
 
 def probes(text, runs):

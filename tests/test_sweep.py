@@ -67,6 +67,8 @@ def test_deck_runs_each_temperature_in_order():
     assert "set num_threads=1" in text
     assert re.findall(r"option temp=(\S+)", text) == ["27", "-40", "125"]
     assert re.findall(r"alter vana dc=(\S+)", text) == ["1.8", "1.7", "1.7"]
+    assert re.findall(r"alter @vpwrup\[pulse\] = \[ 0 (\S+) 1e-07 ", text) == ["1.8", "1.7", "1.7"]
+    assert "xpwrup pwrup_in 0 0 vlogic vlogic pwrup sky130_fd_sc_hd__buf_2" in text
     assert re.findall(r"wrdata (\S+) v\(osc\) v\(chop\)", text) == ["trim.dat", "at_m40c.dat", "at_125c.dat"]
     assert len(re.findall(r"(?m)^tran ", text)) == 3
     assert len(re.findall(r"(?m)^x\w+ .* sky130_fd_sc_hd__buf_2$", text)) == 2
@@ -134,12 +136,7 @@ def test_clean_log_passes():
     assert probes(text, RUNS) == {"trim": -4.15697e-4, "at_m40c": -4.15697e-4}
 
 
-def test_fallback_is_noted():
-    notes = check_log((CASES / "ngspice_fallback.log").read_text(), RUNS)
-    assert len(notes) == 1 and "transient" in notes[0]
-
-
-@pytest.mark.parametrize("name", ["ngspice_timestep.log", "ngspice_one_temp.log"])
+@pytest.mark.parametrize("name", ["ngspice_timestep.log", "ngspice_one_temp.log", "ngspice_fallback.log"])
 def test_bad_logs_fail(name):
     with pytest.raises(MeasureError):
         check_log((CASES / name).read_text(), RUNS)

@@ -4,5 +4,5 @@ ebuf X VGND A VGND 1
 .ends
 .subckt peltick_analog VDD VSS PWRUP CHOP OSC
 rprobe PWRUP VSS 1meg
-bosc OSC VSS v = v(VDD, VSS) * (0.5 + 0.5 * tanh(30 * sin(2 * pi * 3e6 * (1 + 0.005 * (temper - 27)) * (1 + 0.01 * v(CHOP, VSS) / v(VDD, VSS)) * time)))
+bosc OSC VSS v = v(VDD, VSS) * (0.5 + 0.5 * tanh(5 * sin(2 * pi * 3e6 * (1 + 0.005 * (temper - 27)) * (1 + 0.01 * v(CHOP, VSS) / v(VDD, VSS)) * time)))
 .ends
