@@ -11,9 +11,9 @@ xbc chin 0 0 vdl vdl chop sky130_fd_sc_hd__buf_2
 xana vdd 0 pwrup chop osc peltick_analog
 
 .control
-save v(pwrup) v(xana.xbgr.vr) v(xana.xbgr.xcore.ve2)
+save v(pwrup) v(xana.xbgr.vr) v(xana.xbgr.ve2)
 tran 2n 12u
-let vr1 = v(xana.xbgr.vr)-v(xana.xbgr.xcore.ve2)
+let vr1 = v(xana.xbgr.vr)-v(xana.xbgr.ve2)
 let pwrup = v(pwrup)
 set wr_singlescale
 set wr_vecnames

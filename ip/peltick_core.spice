@@ -1,23 +1,24 @@
 * peltick_core: 1:8 PNP core, chopped branch sources, start-up
 
-.subckt peltick_core VDD VSS PWRUP PWRUPB CHOP CHOPB VG VCP NGATE VE1 VR
+.subckt peltick_core VDD VSS PWRUP PWRUPB CHOP CHOPB VG VCP NGATE VE1 VR VE2
+* 1.7 to 1.9 V, 1.6 uA a branch; at 27 C VE1 0.69 V, VG 0.46 V, sources 0.38 V below VDD
 
 * Q1 alone, Q2 as eight devices so each draws its own mismatch
 xq1  VSS VSS VE1 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2a VSS VSS ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2b VSS VSS ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2c VSS VSS ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2d VSS VSS ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2e VSS VSS ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2f VSS VSS ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2g VSS VSS ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2h VSS VSS ve2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h VSS VSS VE2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * R1, four equal segments of about 8.5 kohm, 34 kohm for 1.58 uA at 27 C
 xr1a VR   r1ab VSS sky130_fd_pr__res_high_po w=1.41 l=35.8
 xr1b r1ab r1bc VSS sky130_fd_pr__res_high_po w=1.41 l=35.8
 xr1c r1bc r1cd VSS sky130_fd_pr__res_high_po w=1.41 l=35.8
-xr1d r1cd ve2  VSS sky130_fd_pr__res_high_po w=1.41 l=35.8
+xr1d r1cd VE2  VSS sky130_fd_pr__res_high_po w=1.41 l=35.8
 
 * branch sources: strong inversion (overdrive near 0.3 V) and 40 um2 each against 1/T mismatch
 xmba sa VG VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=9 ad=1.31 as=1.31 pd=9.58 ps=9.58
@@ -39,19 +40,17 @@ xsbp2 db CHOPB VE1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24
 
 * start-up: SU is an inverter of VG, so a zero-current state (VG near VDD) turns the injector on
 * The sense copy runs at the branch current density and the sink is long, so SU ends near VDD.
+* Three injector units, because one took 1 us to lift NGATE to the driver threshold at slow, -40 C.
 xmss su   VG    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=3 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xmsk su   VG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmsr su   PWRUPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsh sh   PWRUPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmsi NGATE su   sh  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsi2 NGATE su   sh  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsi3 NGATE su   sh  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down: VG and VCP to VDD, NGATE to VSS
 xmpg VG    PWRUP  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmpc VCP   PWRUP  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmpn NGATE PWRUPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wiring estimates
-cwe1 VE1 VSS 20f
-cwr  VR  VSS 20f
-cwg  VG  VSS 30f
 .ends

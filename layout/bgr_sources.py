@@ -1,0 +1,336 @@
+"""PMOS side of peltick_bgr: VG source array, cascodes, branch swap, bias, start-up and local inverters."""
+
+from draw import Canvas, mos, ring
+
+RING = 0.34
+UNIT_W = 2.25          # each source device is two units of this width, l = 9
+UNIT_L = 9.6           # diffusion length of one unit
+PITCH = 10.2           # column pitch of the source array
+ROW = 4.05             # row pitch of the source array
+WIRE = 0.32            # met2 drops and met1 via pads
+TRACK = 0.3            # met1 channel tracks
+
+# source array, rows top to bottom; x is a dummy unit on VDD
+#
+#     x  x  x  x  x
+#     x  T  D  U  x
+#     x  A  R  B  x
+#     x  B  R  A  x
+#     x  U  D  T  x
+#     x  x  x  x  x
+#
+# A xmba, B xmbb, R xmr: each pair of units shares the array centre.
+# T xmta, U xmtb, D xmdd sit around them with the same centre.
+PICTURE = ["xxxxx", "xTDUx", "xARBx", "xBRAx", "xUDTx", "xxxxx"]
+UNITS = {"A": "sa", "B": "sb", "R": "sr", "D": "vg", "T": "tail", "U": "tail"}
+
+# drain bus x in each interior column, from the column's left edge
+BUSES = {1: {"tail": 1.0, "sb": 2.0, "sa": 6.4},
+         2: {"vg": 1.0, "sr": 4.0},
+         3: {"sb": 3.2, "sa": 7.6, "tail": 8.6}}
+
+# channel between the PMOS and NMOS rings; su and sh share slots with da and db
+TRACKS = {"da": 5.3, "su": 5.3, "db": 5.9, "sh": 5.9, "ve1": 6.5, "vr": 7.1, "CHOP": 7.7,
+          "chopb": 8.3, "PWRUP": 8.9, "pwrupb": 9.5, "vg": 10.1, "vcp": 10.7, "VGC": 11.3,
+          "NGATE": 11.9, "tail": 12.5}
+
+PAD_Y = 0.47
+
+
+class Shifted:
+    """Draws through a canvas with an offset and keeps the extent of what it drew."""
+
+    def __init__(self, canvas, x0, y0):
+        self.canvas, self.x0, self.y0 = canvas, x0, y0
+        self.extent = None
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        if self.extent is None:
+            self.extent = [x1, y1, x2, y2]
+        else:
+            e = self.extent
+            self.extent = [min(e[0], x1), min(e[1], y1), max(e[2], x2), max(e[3], y2)]
+        self.canvas.box(layer, x1 + self.x0, y1 + self.y0, x2 + self.x0, y2 + self.y0)
+        return x1, y1, x2, y2
+
+    cuts = Canvas.cuts
+    stack = Canvas.stack
+    via = Canvas.via
+
+
+def via12(c, x, y):
+    c.via(x, y, "met1", "met2", size=WIRE)
+
+
+def vline(c, x, y1, y2):
+    c.box("met2", x - WIRE / 2, min(y1, y2) - WIRE / 2, x + WIRE / 2, max(y1, y2) + WIRE / 2)
+
+
+def middle(m):
+    return m.y + m.width / 2
+
+
+def centre_y(bar):
+    return (bar[1] + bar[3]) / 2
+
+
+def gate_reach(c, m, x):
+    """Extends a gate strap sideways to a via at x; returns the strap's centre y."""
+    bar = m.gate_bar
+    c.box("met1", min(x - WIRE / 2, bar[0]), bar[1], max(x + WIRE / 2, bar[2]), bar[3])
+    via12(c, x, centre_y(bar))
+    return centre_y(bar)
+
+
+def tie_dummy(c, m):
+    """Gate and drains of a dummy onto its sources."""
+    c.box("met1", m.strips[0] - 0.115, m.gate_bar[1], m.strips[0] + 0.115, m.y + 0.05)
+    for index, x in enumerate(m.strips):
+        if index % 2:
+            c.box("met1", x - 0.115, m.top - 0.05, x + 0.115, m.upper_bar[1] + 0.01)
+
+
+def ntap_strip(c, x1, x2, y1, y2):
+    """An n-tap strip under a VDD rail, to keep the array centre within latch-up reach."""
+    c.box("tap", x1, y1, x2, y2)
+    c.box("li", x1, y1, x2, y2)
+    c.box("nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    c.cuts("licon", x1 + 0.3, y1 + 0.085, x2 - 0.3, y2 - 0.085, 0.17, 0.17)
+    c.cuts("mcon", x1 + 0.3, y1 + 0.085, x2 - 0.3, y2 - 0.085, 0.17, 0.19)
+
+
+class Channel:
+    """Horizontal met1 tracks with met2 drops onto them."""
+
+    def __init__(self, c):
+        self.c = c
+        self.reach = {}
+
+    def drop(self, net, x, y, start_via=False, end=None):
+        """A met2 drop from (x, y) to the net's track; end carries it on past the track."""
+        track = TRACKS[net]
+        vline(self.c, x, y, track if end is None else end)
+        via12(self.c, x, track)
+        if start_via:
+            via12(self.c, x, y)
+        self.reach.setdefault(net, []).append(x)
+
+    def draw(self):
+        for net, xs in self.reach.items():
+            y = TRACKS[net]
+            self.c.box("met1", min(xs) - WIRE / 2, y - TRACK / 2, max(xs) + WIRE / 2, y + TRACK / 2)
+
+
+def draw(canvas, x0, y0):
+    c = Shifted(canvas, x0, y0)
+    pins = {}
+    channel = Channel(c)
+
+    def pad(net, x, y, via=False):
+        c.box("met2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        if via:
+            c.via(x, y, "met1", "met2", size=0.6)
+        pins.setdefault(net, []).append((x + x0, y + y0))
+
+    # outline of the main rings
+    left = 0.9
+    column = [left + RING + 1.06 + PITCH * k for k in range(5)]
+    right = column[4] + UNIT_L + 1.0 + RING
+    inner_left, inner_right = left + RING, right - RING
+    centre = column[2] + UNIT_L / 2
+    array_y = [23.95 + ROW * j for j in range(6)]
+    n_bottom = 13.2
+    n_top = array_y[5] + UNIT_W + 0.75 + 0.3 + RING
+    p_bottom, p_top = 0.3, 4.7
+    ring(c, left, n_bottom, right, n_top, "n")
+    ring(c, left, p_bottom, right, p_top, "p")
+
+    # source array
+    rows = list(reversed(PICTURE))
+    bus_top = array_y[4] + UNIT_W / 2
+    gate_rows = []
+    for j, row in enumerate(rows):
+        y = array_y[j]
+        c.box("met1", inner_left, y + UNIT_W + 0.35, inner_right, y + UNIT_W + 0.75)
+        c.box("psdm", column[0] - 0.125, y - 0.125, column[4] + UNIT_L + 0.125, y + UNIT_W + 0.125)
+        if j < len(rows) - 1:
+            ntap_strip(c, inner_left, inner_right, y + UNIT_W + 0.38, y + UNIT_W + 0.72)
+        for k, letter in enumerate(row):
+            m = mos(c, column[k], y, UNIT_W, 9, 1, "p")
+            if letter == "x":
+                tie_dummy(c, m)
+                continue
+            bus = column[k] + BUSES[k][UNITS[letter]]
+            c.box("met1", bus - WIRE / 2, middle(m) - 0.15, m.strips[1] + 0.115, middle(m) + 0.15)
+            via12(c, bus, middle(m))
+            if k == 1:
+                gate_rows.append((m.gate_bar[1], m.gate_bar[3]))
+    for bottom, top in gate_rows:
+        c.box("met1", column[1] + 0.2, bottom, column[3] + UNIT_L - 0.2, top)
+        via12(c, column[2] + BUSES[2]["vg"], (bottom + top) / 2)
+
+    # cascodes, same order as the middle source rows; the pitch puts da and db symmetric about the centre
+    cascode_y = 18.62
+    cascode_pitch = PITCH - 1.655
+    xmca_x = column[1] + 5.0
+    cascodes = {}
+    for index, name in enumerate(["dummy", "xmca", "xmrc", "xmcb", "dummy"]):
+        m = mos(c, xmca_x + (index - 1) * cascode_pitch, cascode_y, 4.5, 1, 2, "p", lvt=True)
+        if name == "dummy":
+            tie_dummy(c, m)
+            edge = inner_left if index == 0 else inner_right
+            c.box("met1", edge, m.upper_bar[1], m.upper_bar[2] if index == 0 else m.upper_bar[0], m.upper_bar[3])
+        cascodes[name] = m
+    vcp_x = 16.0
+    gate = cascodes["xmca"].gate_bar
+    c.box("met1", vcp_x - WIRE / 2, gate[1], cascodes["xmcb"].gate_bar[2], gate[3])
+
+    # source buses down to the cascodes and the join tracks above them
+    sa_y, sb_y = 22.1, 22.7
+    c.box("met1", column[1] + BUSES[1]["sa"] - WIRE / 2, sa_y - TRACK / 2,
+          column[3] + BUSES[3]["sa"] + WIRE / 2, sa_y + TRACK / 2)
+    c.box("met1", column[1] + BUSES[1]["sb"] - WIRE / 2, sb_y - TRACK / 2,
+          column[3] + BUSES[3]["sb"] + WIRE / 2, sb_y + TRACK / 2)
+    for k, net, cascode in ((1, "sa", "xmca"), (3, "sb", "xmcb"), (2, "sr", "xmrc")):
+        x = column[k] + BUSES[k][net]
+        landing = centre_y(cascodes[cascode].upper_bar)
+        vline(c, x, bus_top, landing)
+        via12(c, x, landing)
+        if net != "sr":
+            via12(c, x, sa_y if net == "sa" else sb_y)
+    for k, net in ((1, "sb"), (3, "sa")):
+        x = column[k] + BUSES[k][net]
+        vline(c, x, bus_top, sa_y if net == "sa" else sb_y)
+        via12(c, x, sa_y if net == "sa" else sb_y)
+
+    channel.drop("vg", column[2] + BUSES[2]["vg"], bus_top)
+    channel.drop("tail", column[1] + BUSES[1]["tail"], bus_top, end=PAD_Y)
+    channel.drop("tail", column[3] + BUSES[3]["tail"], bus_top)
+    pad("tail", column[1] + BUSES[1]["tail"], PAD_Y)
+
+    # cascode outputs and bias
+    channel.drop("vcp", vcp_x, centre_y(gate), start_via=True, end=PAD_Y)
+    pad("vcp", vcp_x, PAD_Y)
+    da_x = cascodes["xmca"].strips[1]
+    db_x = cascodes["xmcb"].strips[1]
+    channel.drop("da", da_x, middle(cascodes["xmca"]))
+    channel.drop("db", db_x, middle(cascodes["xmcb"]))
+    iptat_x = cascodes["xmrc"].strips[1]
+    vline(c, iptat_x, middle(cascodes["xmrc"]), PAD_Y)
+    pad("IPTAT", iptat_x, PAD_Y)
+
+    # small PMOS row, tops aligned so sources meet one VDD rail
+    row_top = n_bottom + RING + 1.1 + 2.0
+
+    def pmos(x, w, l, fingers=1, lvt=False):
+        return mos(c, x, row_top - w / fingers, w, l, fingers, "p", lvt=lvt)
+
+    rail = (row_top + 0.35, row_top + 0.75)
+
+    # cascode and comparator bias diodes
+    diode = pmos(2.3, 0.42, 4, lvt=True)
+    channel.drop("vcp", 1.85, gate_reach(c, diode, 1.85))
+    channel.drop("vcp", diode.strips[1], middle(diode))
+    vgc_diode = pmos(7.8, 4, 1, fingers=2)
+    channel.drop("VGC", 7.35, gate_reach(c, vgc_diode, 7.35))
+    channel.drop("VGC", vgc_diode.strips[1], middle(vgc_diode))
+
+    # branch swap, placed symmetric about the array centre
+    #
+    #   PMOS   xsap1 xsap2  |  xsbp2 xsbp1
+    #   NMOS   xsan1 xsan2  |  xsbn2 xsbn1
+    #
+    # Each NMOS takes its gate on the right, where the PMOS beside it drops the same gate net.
+    swap_a = centre - 7.5
+    swap_b = 2 * centre - (swap_a + 1.8) - 0.95
+    swaps = [(swap_a, "da", "CHOP", "ve1", "chopb"), (swap_a + 1.8, "da", "chopb", "vr", "CHOP"),
+             (swap_b, "db", "chopb", "ve1", "CHOP"), (swap_b + 1.8, "db", "CHOP", "vr", "chopb")]
+    c.box("met1", inner_left, rail[0], swap_a - 0.2, rail[1])
+    c.box("met1", swap_b + 1.8 + 0.55, rail[0], inner_right, rail[1])
+    nmos_top = p_top - RING - 0.3 - 0.75
+    for x, drain, p_gate, source, n_gate in swaps:
+        p = pmos(x, 0.84, 0.35, lvt=True)
+        channel.drop(p_gate, x - 0.45, gate_reach(c, p, x - 0.45))
+        channel.drop(source, p.strips[0], centre_y(p.upper_bar), start_via=True)
+        channel.drop(drain, p.strips[1], middle(p))
+        n = mos(c, x, nmos_top - 0.84, 0.84, 0.15, 1, "n", lvt=True)
+        channel.drop(n_gate, x + 1.35, gate_reach(c, n, x + 1.35))
+        channel.drop(source, n.strips[0], centre_y(n.upper_bar), start_via=True)
+        channel.drop(drain, p.strips[1], middle(n))
+
+    # power-down pull-ups
+    for x, drain in ((37.2, "VGC"), (39.2, "vg"), (42.6, "vcp")):
+        m = pmos(x, 0.84, 0.5)
+        channel.drop("PWRUP", x - 0.45, gate_reach(c, m, x - 0.45))
+        channel.drop(drain, m.strips[1], middle(m))
+
+    # local inverters and NGATE pull-down, NMOS under PMOS
+    c.box("met1", 44.3, nmos_top + 0.35, inner_right, nmos_top + 0.75)
+    for x, gate_net, drain, l in ((44.5, "PWRUP", "pwrupb", 1), (47.0, "CHOP", "chopb", 1),
+                                  (49.5, "pwrupb", "NGATE", 0.5)):
+        if drain != "NGATE":
+            p = pmos(x, 0.84, l)
+            channel.drop(gate_net, x - 0.45, gate_reach(c, p, x - 0.45))
+            channel.drop(drain, p.strips[1], middle(p))
+        n = mos(c, x, nmos_top - 0.42, 0.42, l, 1, "n")
+        channel.drop(gate_net, x - 0.45, gate_reach(c, n, x - 0.45))
+        channel.drop(drain, n.strips[1], middle(n))
+
+    # pads toward the OTA below, and toward the PNPs on the left
+    for net, x in (("PWRUP", 4.2), ("CHOP", 5.0), ("pwrupb", 5.8), ("chopb", 10.0), ("VGC", 10.8),
+                   ("vg", 11.6), ("NGATE", 12.4)):
+        vline(c, x, TRACKS[net], PAD_Y)
+        channel.drop(net, x, TRACKS[net])
+        pad(net, x, PAD_Y)
+    for x in (3.4, 14.5):
+        vline(c, x, n_bottom + RING / 2, PAD_Y)
+        via12(c, x, n_bottom + RING / 2)
+        pad("VDD", x, PAD_Y)
+    for x in (2.6, 17.0, 52.5):
+        pad("VSS", x, p_bottom + RING / 2, via=True)
+    for net, x in (("ve1", 0.3), ("vr", 1.1)):
+        channel.drop(net, x, TRACKS[net])
+        pad(net, x, TRACKS[net])
+    pad("VDD", left + RING / 2, 30.0, via=True)
+    pad("VSS", left + RING / 2, 2.5, via=True)
+
+    # start-up, kept together at the right end
+    start = right + 1.7
+    s_top = n_bottom + RING + 1.1 + 1.5
+    ring(c, start, n_bottom, start + 11.74, s_top + 0.75 + 0.3 + RING, "n")
+    ring(c, start, p_bottom, start + 25.44, p_top, "p")
+    c.box("met1", inner_right, 14.0, start + RING, 14.5)
+    c.box("met1", inner_right, 1.0, start + RING, 1.5)
+
+    def spmos(x, w, l):
+        return mos(c, start + x, s_top - w, w, l, 1, "p")
+
+    def snmos(x, w, l):
+        return mos(c, start + x, nmos_top - w, w, l, 1, "n")
+
+    sense = spmos(1.5, 1.5, 3)
+    channel.drop("vg", start + 1.05, gate_reach(c, sense, start + 1.05))
+    channel.drop("su", sense.strips[1], middle(sense))
+    hold = spmos(5.9, 0.84, 0.5)
+    channel.drop("pwrupb", start + 5.45, gate_reach(c, hold, start + 5.45))
+    channel.drop("sh", hold.strips[1], middle(hold))
+    c.box("met1", start + RING, s_top + 0.35, start + 6.4, s_top + 0.75)
+    injector = spmos(7.8, 1.26, 2)       # xmsi, xmsi2 and xmsi3 as one device
+    channel.drop("su", start + 7.35, gate_reach(c, injector, start + 7.35))
+    channel.drop("sh", injector.strips[0], centre_y(injector.upper_bar), start_via=True)
+    channel.drop("NGATE", injector.strips[1], middle(injector))
+
+    sink = snmos(1.5, 0.5, 20)
+    channel.drop("vg", start + 1.05, gate_reach(c, sink, start + 1.05))
+    channel.drop("su", sink.strips[1], middle(sink))
+    reset = snmos(23.0, 0.42, 0.5)
+    channel.drop("pwrupb", start + 22.55, gate_reach(c, reset, start + 22.55))
+    channel.drop("su", reset.strips[1], middle(reset))
+    c.box("met1", start + RING, nmos_top + 0.35, start + 25.44 - RING, nmos_top + 0.75)
+    pad("VSS", start + 12.0, p_bottom + RING / 2, via=True)
+
+    channel.draw()
+    e = c.extent
+    return pins, (e[0] + x0, e[1] + y0, e[2] + x0, e[3] + y0)
