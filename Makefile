@@ -50,9 +50,10 @@ test: rtl pytest signoff
 conversion: deps rtl
 	$(SIGNOFF) sim signoff/peltick.toml conversion --corner tt
 
-# the typical curve; its table is committed
-curve:
-	$(PYTHON) benches/curve.py
+# the typical curve from the extracted core; its table is committed
+curve: layout
+	$(SIGNOFF) extract signoff/peltick_bgr.toml peltick_bgr
+	$(PYTHON) benches/curve.py --jobs 3 --bgr build/extracted/peltick_bgr.spice
 
 # review runs kept outside CI (about 10 CPU minutes on 8 cores)
 review: rtl

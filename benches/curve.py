@@ -35,13 +35,20 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="ngspice processes, each with its own run folder")
     parser.add_argument("--out", type=Path, default=ROOT / "model" / "typical_curve.csv")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "curve")
+    parser.add_argument("--bgr", type=Path, help="netlist of peltick_bgr to use in place of its schematic, "
+                        "such as the extraction that signoff writes")
     args = parser.parse_args()
 
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
     if not os.environ.get("PDK_ROOT") or not kit.is_dir():
         raise MeasureError("PDK_ROOT does not point at a folder holding sky130A")
     includes = [f'.lib "{kit}/libs.tech/combined/sky130.lib.spice" tt']
-    includes += [f'.include "{path}"' for path in top_files(ROOT / "ip")]
+    files = top_files(ROOT / "ip")
+    if args.bgr:
+        if not args.bgr.is_file():
+            raise MeasureError(f"{args.bgr} is missing")
+        files = [args.bgr.resolve() if path.name == "peltick_bgr.spice" else path for path in files]
+    includes += [f'.include "{path}"' for path in files]
     includes.append(f'.include "{kit}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
 
     # one run folder per ngspice process

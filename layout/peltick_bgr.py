@@ -32,6 +32,7 @@ TRACKS = {"ve1": 1.8, "vr": 2.7, "VSS": 3.6}
 # ports and probed nets, labelled in the top cell
 PORTS = ["VDD", "VSS", "PWRUP", "CHOP", "OTAOUT", "NGATE", "VCTAT", "IPTAT", "VGC"]
 PROBED = ["vr", "ve2"]
+LABEL_LAYER = {"IPTAT": "met3"}
 
 
 class Wiring:
@@ -90,7 +91,7 @@ def draw():
     for net in PORTS + PROBED:
         for pins in (bipolar, sources, ota):
             if net in pins:
-                canvas.label("met2", net, *pins[net][0])
+                canvas.label(LABEL_LAYER.get(net, "met2"), net, *pins[net][0])
                 break
 
     return canvas

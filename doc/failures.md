@@ -37,3 +37,27 @@ The first whole circuit met trim_error at tt (0.04 C) but gave 3.6 C at slow and
 
 ## Loop bench operating point
 With the oscillator running, the loop bench's operating point had no solution and ngspice fell back to a transient, so the small-signal loop was taken around whatever state that left. Fix: the loop bench holds VC at 0.35 V through a source, so the comparator rests in its waiting state and the operating point converges.
+
+## OTA load made low-Vt alone
+Making only the NMOS load, the driver and the NGATE copies low-Vt raised the loop gain at fast, 125 C, 1.7 V from 11.8 to 17.2 dB, but the OTA offset at 1.9 V grew to -131 uV. The driver's drain (VG, 0.60 V) now sat even further above the 0.39 V load diode. Fix: the load and the driver are cascoded from one bias line vb, so the driver's drain sits at the load's 0.17 V. The offset at fast, 125 C now moves by 5 uV between 1.7 and 1.9 V, against 179 uV before.
+
+## Phase margin lost to the cascodes
+The cascode node under the driver added a pole and cost about 6 degrees (47.8 at tt, 48.3 at fast). Fix: two R1 segments (about 17 kohm) in series with Cc put a zero near 1.9 MHz, which gives 65.9 degrees at tt and 63.9 in the worst of ten tt samples on the schematic. This replaces the margin figures of the entry "Phase margin of 45 degrees" above.
+
+## Start-up: smaller Cc
+With Cc cut to 40 by 40 um (3.2 pF), start-up at slow took 2.42 us against 2.35 us with 5 pF. NGATE reached the driver threshold sooner, but the current overshot by 272% and undershot by 51%, because the zero had moved up to 2.9 MHz. Fix: Cc stays at 5 pF.
+
+## Start-up: two injectors and the smaller Cc
+2.09 us at slow. The extra ringing of the 3.2 pF loop used up most of what the faster injection gained. Fix: keep 5 pF and strengthen the injector alone.
+
+## Start-up: two injectors
+1.91 us at slow, only 5% inside the 2 us goal. One injector had taken 1 us to lift NGATE from VSS to the driver threshold. Fix: three injector units, which give 1.76 us at slow, 1.41 us at tt and 0.96 us at fast on the schematic and carry below 0.1 pA once the loop runs.
+
+## Met3 beside the V_CTAT capacitor
+The first top-level wiring took each pad up to met3 and ran met3 into the channel. At the bipolar part's pad column that met3 came within 0.6 um of the filter capacitor's bottom plate, which breaks capm.2b and capm.11 (1.2 and 1.34 um). Fix: stubs leave the pads on met2 and only rise to met4 at the channel tracks.
+
+## A channel stub across a part's inner wiring
+With every channel stub on met2, LVS found ve1 merged into VSS. The VSS stubs start at pads set back 1.1 um from the MOS parts' left edges and crossed the parts' own met2 wiring on the way out. Fix: those two stubs run on met3 over the parts, and only pads on a part's very edge leave on met2.
+
+## Ramp edge coupled into the branch nodes
+With the core extracted, start-up at slow never settled within 2%, because the voltage across R1 dipped by 2.1% for about 1 ns at every ramp reset. The IPTAT line ran on met2 beside the da and db drops and across the ve1 and vr tracks, and its 0.8 V reset edge coupled about 0.14 fF into ve1 and 0.06 fF into vr. vr carries only tens of fF, so that was about 1 mV. Decoupling VGC at the comparator or VCP in the core did not change the dip. Fix: IPTAT leaves the cascode on met3 to the right, away from that wiring. The dip fell to 1.9% and start-up at slow is 2.07 us. The rest is coupling that remains into vr.
