@@ -6,8 +6,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/peltick_ctrl.vvp
 GDS := build/gds/peltick_bgr.gds
+SIM := build/sim/peltick_bgr.spice
 
-.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings clean
+.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms clean
 
 all: rtl layout
 
@@ -18,11 +19,17 @@ $(VVP): rtl/peltick_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# the drawn bandgap core; the GDS is never committed
-layout: $(GDS)
+# the drawn bandgap core, and its extraction less the shorted dummies for the benches;
+# neither is committed
+layout: $(GDS) $(SIM)
 
 $(GDS): layout/peltick_bgr.py layout/draw.py $(wildcard layout/bgr_*.py)
 	$(LAYOUT_PYTHON) layout/peltick_bgr.py $@
+
+$(SIM): $(GDS) ip/peltick_bgr.spice ip/peltick_core.spice ip/peltick_ota.spice ip/peltick_mirror.spice layout/drop_dummies.py
+	$(SIGNOFF) extract signoff/peltick_bgr.toml peltick_bgr
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/drop_dummies.py build/extracted/peltick_bgr.spice $@
 
 # the layout picture in the docs, committed
 layout-plot: $(GDS)
@@ -52,8 +59,7 @@ conversion: deps rtl
 
 # the typical curve from the extracted core; its table is committed
 curve: layout
-	$(SIGNOFF) extract signoff/peltick_bgr.toml peltick_bgr
-	$(PYTHON) benches/curve.py --jobs 3 --bgr build/extracted/peltick_bgr.spice
+	$(PYTHON) benches/curve.py --jobs 3 --bgr $(SIM)
 
 # review runs kept outside CI (about 10 CPU minutes on 8 cores)
 review: rtl
@@ -62,6 +68,14 @@ review: rtl
 # crossings of the specification's ranges, outside CI; results in build/crossings
 crossings: rtl layout
 	bash benches/crossings.sh
+
+# the oscillator period split into its terms, typical against crossed passives, outside CI
+period-terms: rtl layout
+	$(SIGNOFF) sim review/crossings.toml period_terms -j 3 --corner tt_nominal,tt_rclow,tt_rchigh --out build/period_terms
+	for corner in tt_nominal tt_rclow tt_rchigh; do \
+		echo "== $$corner"; \
+		$(PYTHON) review/period_terms.py build/period_terms/spec/period_terms/$$corner 1.8 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ out=build/crossings
 rm -rf "$out"
 mkdir -p "$out"
 
-signoff sim review/crossings.toml tempco -j 3 --samples 0 --out "$out/tempco" \
+signoff sim review/crossings.toml tempco -j 6 --samples 0 --out "$out/tempco" \
     --corner ff_1v7_rclow,ff_1v7_rchigh,ss_1v9_rchigh,ss_1v7_rclow,tt_rclow,tt_rchigh > "$out/tempco.txt" 2>&1
 for bench in comp startup loop; do
     signoff sim review/crossings.toml "$bench" -j 2 --samples 0 --out "$out/$bench" \

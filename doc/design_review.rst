@@ -144,3 +144,58 @@ The review found the following sound, and the benches bear it out: the frequency
 typical, V_CTAT between 0.50 and 0.81 V, the loop's polarity through the NMOS driver, OTA
 and mirror headroom at slow and cold, the ramp top against the cascoded mirror, the reset
 residue, the window synchroniser, the counter's range and offset cancellation by chopping.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit met every transistor row, and was then read again and run outside CI
+at the crossings that the specification's ranges allow, before its core was drawn. The cases
+below are margins and shape errors that extraction, a tester or a customer's supply would
+expose. C2 also changed the OTA, so its new topology went through the same kind of reading:
+headroom at slow, 1.7 V, -40 C, the new pole of the driver cascode, and power-down of every new
+branch. The figures are in ``doc/review_runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - major
+     - The shape of f(T) moved with process, supply and passives, so a one-point gain trim
+       left up to 1.94 C at 125 C (ff, 1.7 V, res and cap low). The core's I_PTAT/V_CTAT kept
+       its shape. About 10 ns a period spent in the comparator delay and the reset did not
+       scale with the ramp, and the reset waited for the comparator to release.
+     - The reset is a one-shot of three chain delays from TRIP, so the ramp restarts while the
+       comparator recovers. C2 took out most of the supply term at fast.
+     - ``make crossings`` and ``make period-terms``; the tempco rows at every corner.
+   * - C2
+     - major
+     - At ff, 125 C, 1.7 V the loop gain fell to 11.8 dB with 0.17 V across the OTA pair, and
+       the OTA's systematic offset swung from +112 to -67 uV between 1.7 and 1.9 V, which
+       moved the reading at fast by up to 1.2 C.
+     - Low-Vt NMOS load and driver, both cascoded from one bias line vb fed by a VGC copy, so
+       the driver's drain sits at the load's voltage; two R1 segments in series with Cc.
+     - loop bench at every corner and at ff, 125 C, 1.7 V; tempco at fast with both supply ends.
+   * - C3
+     - major
+     - The worst of ten tt samples of the loop bench gave 49.5 degrees before any extracted
+       wiring.
+     - The zero resistor in series with Cc adds about 18 degrees.
+     - loop bench with ten tt samples on the extracted core.
+   * - C4
+     - minor
+     - The 2 us start-up goal was missed at tt (2.71 us) and slow (3.49 us).
+     - Three injector units lift NGATE in time at slow; Cc stays at 5 pF.
+     - startup at every corner; three attempts in ``doc/failures.md``.
+   * - C5
+     - minor
+     - Every tempco transient began from ngspice's transient fallback of the operating point,
+       and the test-mode deck repeated the body of the conversion deck.
+     - Each temperature starts powered down with a real PWRUP edge through the kit buffer, and a
+       fallback now fails the run. Both count decks include ``benches/macro.spice``.
+     - tempco at every corner; the sweep's pytest cases.

@@ -16,18 +16,23 @@ XMshort VC powerdown VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 XMpdp powerdown PWRUP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for leakage
 XMpdn powerdown PWRUP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for leakage
 
-* Delay chain. The reset pulse lasts for the comparator release plus the falling delay of this chain, which
-* keeps it above 2 ns at the fast corner. TRIP is held low in power-down, so every stage input sits at a rail.
+* Reset one-shot. TRIP starts a pulse of three chain delays, NOR(delay1, delay4), so the reset no
+* longer waits for the comparator to release and the ramp restarts while the comparator recovers.
+* TRIP is held low in power-down, so every stage input sits at a rail.
 XMdelay1p delay1 TRIP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on TRIP
 XMdelay1n delay1 TRIP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on TRIP
-XMdelay2p delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ chain stages at L=0.5 keep the added time per period short
-XMdelay2n delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ chain stages at L=0.5 keep the added time per period short
-XMdelay3p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ chain stages at L=0.5 keep the added time per period short
-XMdelay3n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ chain stages at L=0.5 keep the added time per period short
-XMdrivep reset delay3 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the reset gate
-XMdriven reset delay3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the reset gate
+XMdelay2p delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L=1 sets the pulse width
+XMdelay2n delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 sets the pulse width
+XMdelay3p delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L=1 sets the pulse width
+XMdelay3n delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 sets the pulse width
+XMdelay4p delay4 delay3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ L=1 sets the pulse width
+XMdelay4n delay4 delay3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=1 sets the pulse width
+XMnora norx delay1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up drives the reset gate
+XMnorb reset delay4 norx VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pull-up drives the reset gate
+XMnorc reset delay1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnord reset delay4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OSC buffer, high during the reset pulse
+* OSC buffer, high while TRIP is
 XMosc1p oscbuffer delay2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 for leakage
 XMosc1n oscbuffer delay2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L=0.5 for leakage
 XMosc2p OSC oscbuffer VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 for leakage

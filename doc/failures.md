@@ -61,3 +61,6 @@ With every channel stub on met2, LVS found ve1 merged into VSS. The VSS stubs st
 
 ## Ramp edge coupled into the branch nodes
 With the core extracted, start-up at slow never settled within 2%, because the voltage across R1 dipped by 2.1% for about 1 ns at every ramp reset. The IPTAT line ran on met2 beside the da and db drops and across the ve1 and vr tracks, and its 0.8 V reset edge coupled about 0.14 fF into ve1 and 0.06 fF into vr. vr carries only tens of fF, so that was about 1 mV. Decoupling VGC at the comparator or VCP in the core did not change the dip. Fix: IPTAT leaves the cascode on met3 to the right, away from that wiring. The dip fell to 1.9% and start-up at slow is 2.07 us. The rest is coupling that remains into vr.
+
+## Shape of f(T) moved with the passives and the supply
+After the one-point trim, the crossings of passives against transistors left up to 1.6 C at 125 C (ff, 1.7 V, res and cap low, on the extracted core). Splitting the period into its terms (`make period-terms`) showed that the core's I_PTAT/V_CTAT kept its shape within 0.06 C and the ramp within 0.17 C. The 10.3 ns that every period spent in the comparator delay (3.4 ns) and in the reset (6.9 ns) did not scale with the ramp, and it gave 0.63 C of the 0.81 C at tt with low passives. The reset lasted until the comparator had released, so its length followed the comparator and the supply. Fix: the reset is a one-shot of three L = 1 chain delays started by TRIP, NOR(delay1, delay4), and the ramp restarts while the comparator recovers.
