@@ -171,7 +171,8 @@ branch. The figures are in ``doc/review_runs.rst``.
        its shape. About 10 ns a period spent in the comparator delay and the reset did not
        scale with the ramp, and the reset waited for the comparator to release.
      - The reset is a one-shot of three chain delays from TRIP, so the ramp restarts while the
-       comparator recovers. C2 took out most of the supply term at fast.
+       comparator recovers, and C2 took out most of the supply term at fast. Out of reach after
+       three attempts: 1.18 C remains at ff, 1.7 V, low passives, against the 1 C aim.
      - ``make crossings`` and ``make period-terms``; the tempco rows at every corner.
    * - C2
      - major

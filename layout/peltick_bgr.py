@@ -10,16 +10,17 @@ import bgr_ota  # noqa: E402
 import bgr_sources  # noqa: E402
 from draw import Canvas  # noqa: E402
 
-# floor plan, in um
+# floor plan
 #
-#   +-----------+   +-------------------------+
-#   | R1, xrf   | c |  PMOS sources, cascodes |
-#   |           | h |  swap, start-up         |
-#   | PNPs  Cf  | a +-------------------------+
-#   +-----------+ n |  OTA pair, NMOS array,  |
-#                 n |  choppers, Cc           |
-#                 e +-------------------------+
-#                 l
+#                 c +-------------------------+
+#                 h |  PMOS sources, cascodes,|
+#                 a |  swap, bias, start-up   |
+#   +-----------+ n +-------------------------+
+#   | R1, xrf   | n |  OTA pair, choppers,    |
+#   | PNPs  Cf  | e |  NMOS array             |
+#   +-----------+ l |                         |
+#                   |  Cc          zero R     |
+#                   +-------------------------+
 CHANNEL = 5.5          # between the bipolar part and the MOS parts
 BIPOLAR_Y = 55.0       # puts its ve1 and vr pads level with the OTA inputs
 GAP = 1.5              # between the OTA part's top edge and the sources part

@@ -63,4 +63,7 @@ With every channel stub on met2, LVS found ve1 merged into VSS. The VSS stubs st
 With the core extracted, start-up at slow never settled within 2%, because the voltage across R1 dipped by 2.1% for about 1 ns at every ramp reset. The IPTAT line ran on met2 beside the da and db drops and across the ve1 and vr tracks, and its 0.8 V reset edge coupled about 0.14 fF into ve1 and 0.06 fF into vr. vr carries only tens of fF, so that was about 1 mV. Decoupling VGC at the comparator or VCP in the core did not change the dip. Fix: IPTAT leaves the cascode on met3 to the right, away from that wiring. The dip fell to 1.9% and start-up at slow is 2.07 us. The rest is coupling that remains into vr.
 
 ## Shape of f(T) moved with the passives and the supply
-After the one-point trim, the crossings of passives against transistors left up to 1.6 C at 125 C (ff, 1.7 V, res and cap low, on the extracted core). Splitting the period into its terms (`make period-terms`) showed that the core's I_PTAT/V_CTAT kept its shape within 0.06 C and the ramp within 0.17 C. The 10.3 ns that every period spent in the comparator delay (3.4 ns) and in the reset (6.9 ns) did not scale with the ramp, and it gave 0.63 C of the 0.81 C at tt with low passives. The reset lasted until the comparator had released, so its length followed the comparator and the supply. Fix: the reset is a one-shot of three L = 1 chain delays started by TRIP, NOR(delay1, delay4), and the ramp restarts while the comparator recovers.
+After the one-point trim, the crossings of passives against transistors left up to 1.6 C at 125 C (ff, 1.7 V, res and cap low, on the extracted core). Splitting the period into its terms (`make period-terms`) showed that the core's I_PTAT/V_CTAT kept its shape within 0.06 C and the ramp within 0.17 C. The 10.3 ns that every period spent in the comparator delay (3.4 ns) and in the reset (6.9 ns) did not scale with the ramp, and it gave 0.63 C of the 0.81 C at tt with low passives. The reset lasted until the comparator had released, so its length followed the comparator and the supply. Three attempts, each from `make crossings` or the same tempco runs, against a typical curve of the same circuit:
+- The circuit after the OTA change (supply term at fast mostly gone) left 1.60 C at ff, 1.7 V, low passives and 1.11 C at ss, 1.7 V, low passives, with 0.80 C at tt with low passives.
+- A reset one-shot from TRIP, NOR(delay1, delay4), with the three pulse stages at L = 1, cut tt with low passives to 0.63 C but raised the 1.7 V crossings to 1.98 and 1.55 C: the slow L = 1 stages made the pulse, and so the period, depend more on the supply.
+- The same one-shot with L = 0.5 pulse stages (a pulse of about 1 ns) and the reset switch doubled to W = 8 gave 1.18 C at ff and 1.15 C at ss, both at 1.7 V with low passives, judged against a tt run of the same circuit at the same temperatures. This is the design now. The 1 C aim is still missed at those two crossings; the rest of the error is the comparator delay and the supply dependence of the chain, which a two-capacitor ramp that hides the reset, or a delay that tracks the ramp, would take out.
