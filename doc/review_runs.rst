@@ -1,8 +1,119 @@
 Review runs
 ===========
 
-These are the runs that the design review asked of the first whole circuit. Unless a line says
-otherwise, every figure comes from one CI run, ``bash .ci/run`` on a clean clone of commit
+These are the runs that the design review asked for, first of the whole circuit on its
+schematic and then of the drawn core. Each table says which run made it. A run outside CI is
+``signoff sim`` (or the make target named) on a commit's circuit, one ngspice thread a run.
+Runs on the "extracted core" simulate peltick_bgr as Magic extracted it from
+``layout/peltick_bgr.py`` (from 10eecf6 on, less its shorted dummies), with peltick_comp and
+peltick_ramp on their schematics. "3f3d865 schematic" is the netlists of that commit with the
+estimated wire loads that the same commit removed.
+
+Crossings (C1)
+--------------
+
+tempco trims at 27 C and 1.8 V and reads at the crossing's supply. Each column is the largest
+error after trim over the eight temperatures, against a typical curve made from the same
+circuit. The first column is the schematic of d35a2d4 before the OTA change. The others are on
+the extracted core: ``make crossings`` on the circuit of 72c30b2 (the OTA change, reset as
+before), ``make crossings`` on 10eecf6 (reset one-shot with L = 1 stages), and tempco runs of
+``review/crossings.toml`` on the circuit of 5a0dfb2 (one-shot with L = 0.5 stages), judged
+against a tt run of that circuit at the same temperatures because its curve was not yet made.
+
+==========================  ==========  ==========  ==========  ==========
+crossing                    d35a2d4     72c30b2     10eecf6     5a0dfb2
+==========================  ==========  ==========  ==========  ==========
+ff, 1.7 V, res, cap low     1.94 C      1.60 C      1.98 C      1.18 C
+ff, 1.7 V, res, cap high    not run     0.54 C      0.51 C      not run
+ss, 1.9 V, res, cap high    0.97 C      0.85 C      0.91 C      not run
+ss, 1.7 V, res, cap low     1.22 C      1.11 C      1.55 C      1.15 C
+tt, res, cap low            0.84 C      0.80 C      0.63 C      not run
+tt, res, cap high           0.56 C      0.52 C      0.38 C      not run
+==========================  ==========  ==========  ==========  ==========
+
+The 1 C aim is met at four of the six crossings and missed at the two that combine low
+passives with 1.7 V (1.18 and 1.15 C on 5a0dfb2). The short benches at the other crossings, on
+10eecf6: comparator delay 3.70 ns at ss, 1.7 V, 125 C and 3.05 ns at ff, 1.9 V, -40 C; start-up
+1.59 and 2.65 us; phase margin 70.6 and 62.2 degrees.
+
+Period terms (C1)
+-----------------
+
+``make period-terms`` on the circuit of 72c30b2 splits each period of the extracted core into
+the ramp (reset release to the crossing of V_CTAT), the comparator delay and the rest up to the
+next release, at -40, 27 and 125 C. In ln f(125 C)/f(27 C), against the typical corner:
+
+============================  ===========  ==============  ===============
+term                          tt           res, cap low    res, cap high
+============================  ===========  ==============  ===============
+whole period                  0.51069      -0.00421        +0.00270
+ramp alone                    0.52777      -0.00090        +0.00026
+I_PTAT/V_CTAT of the core     0.52870      -0.00033        +0.00025
+added time at 27 C            10.30 ns     9.35 ns         10.97 ns
+============================  ===========  ==============  ===============
+
+One C is about 0.0052 in ln f at the hot end. With low passives the shape moves by 0.81 C, of
+which 0.63 C comes from the added time (comparator delay 3.4 ns, reset 6.9 ns at 27 C), 0.11 C
+from the rest of the ramp and 0.06 C from the core.
+
+Loop (C2, C3)
+-------------
+
+The loop bench, before (schematic of d35a2d4 with estimated wire loads) and after the OTA change
+(the netlists of 3f3d865 with the estimated wire loads that the same commit then removed). The
+offset is v(ve1) - v(vr) from an operating point with VC held.
+
+===============================  =================  =================
+run                              d35a2d4            3f3d865
+===============================  =================  =================
+loop gain, ff, 125 C, 1.7 V      11.8 dB            17.7 dB
+loop gain and margin, tt         22.3 dB, 54.0 deg  24.5 dB, 65.9 deg
+margin, slow / fast              57.7 / 63.2 deg    70.1 / 65.6 deg
+worst of ten tt samples          49.5 deg           63.9 deg
+OTA offset, ff, 125 C, 1.7 V     +111.7 uV          +4.2 uV
+OTA offset, ff, 125 C, 1.9 V     -67.1 uV           -1.1 uV
+reading, fast, 1.7 against 1.9V  -0.81 to -1.22 C   -0.61 to -0.86 C
+headroom of branch sources, slow 81 mV              89 mV
+===============================  =================  =================
+
+On the extracted core of 72c30b2 the margin is 65.3 deg at tt, 69.0 at slow and 67.0 at fast,
+and the ten tt samples give 63.1 to 68.2 degrees.
+
+Start-up (C4)
+-------------
+
+=========  ==================  ==================  ==================
+corner     d35a2d4 schematic   3f3d865 schematic   72c30b2 extracted
+=========  ==================  ==================  ==================
+tt         2.71 us             1.41 us             1.66 us
+slow       3.49 us             1.76 us             2.07 us
+fast       1.90 us             0.96 us             1.12 us
+=========  ==================  ==================  ==================
+
+On the extracted core the voltage across R1 dips by about 1.9% for 1 ns at every ramp reset
+(``doc/failures.md``, "Ramp edge coupled into the branch nodes"), which is what keeps slow above
+2 us.
+
+The MIM plates
+--------------
+
+Magic adds the plate overlap of each MIM as wiring capacitance on top of the cap_mim_m3_1
+device: 47.6 fF beside the V_CTAT filter capacitor and 223 fF beside Cc. With both taken out of
+the extraction of 72c30b2 by hand, the loop bench gives 63.8 deg at tt against 65.3 deg with
+them. No frequency row depends on an extracted MIM, because C_T is in the schematic ramp. The
+pending list keeps this as a 'tool:' row.
+
+CPU time on the extracted core
+------------------------------
+
+The extracted core has 188 devices, 40 of them shorted dummies, and 345 capacitors. With the
+dummies left out, ``make curve`` on 5a0dfb2 took 0.90 s of CPU an oscillator period (33 s a
+temperature), against 0.30 s on the schematic.
+
+First circuit (schematic, e6bac23)
+----------------------------------
+
+The sections from here on are the runs of the first circuit. Unless a line says otherwise, every figure comes from one CI run, ``bash .ci/run`` on a clean clone of commit
 e6bac23 (8 cores, empty HOME), which ran ``signoff run signoff/peltick.toml`` whole. All figures
 are from the schematic: transistors with estimated wire loads, since no block is drawn yet.
 

@@ -4,7 +4,7 @@ import os
 
 import klayout.db as db
 
-from draw import ring, snap
+from draw import RES_END as END, RES_IMPLANT, mim_plates, resistor, resistor_implants, ring, snap
 
 KIT_GDS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
@@ -12,9 +12,6 @@ PNP_SIZE = 6.7
 
 RING = 0.34          # tap ring width
 MARGIN = 0.6         # ring inner edge to any device or implant
-RPM_OVER = 0.2       # rpm beyond the resistor poly, the widest implant
-END = 2.1            # poly beyond the 66/13 marker at each resistor end
-SLOT = 2.0           # licon slot length
 
 R1_W, R1_L, R1_PITCH = 1.41, 35.8, 2.0
 RF_W, RF_L, RF_PITCH = 0.35, 25.0, 1.0
@@ -80,34 +77,6 @@ class _Part:
     def pad(self, x, y):
         self.box("met2", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         return (snap(self.x0 + x), snap(self.y0 + y))
-
-
-def _strip(part, x, y, w, length):
-    """One horizontal res_high_po strip with its lower-left poly corner at (x, y); returns both end pads' centres.
-
-    The 66/13 marker spans exactly the body, so its length is the extracted l. Implants are drawn per group.
-    """
-    right = x + length + 2 * END
-    part.box("poly", x, y, right, y + w)
-    part.box("polyres", x + END, y, right - END, y + w)
-    slots = 1 if w < 0.6 else 2
-    across = [y + w / 2 - 0.095] if slots == 1 else [y + 0.255, y + w - 0.255 - 0.19]
-    for left in (x, right - END):
-        slot = x + 0.08 if left == x else right - 0.08 - SLOT
-        for bottom in across:
-            part.box("licon", slot, bottom, slot + SLOT, bottom + 0.19)
-        part.box("li", left, y, left + END, y + w)
-        part.cuts("mcon", left + 0.1, y + 0.09, left + END - 0.1, y + w - 0.09, 0.17, 0.19)
-        part.box("met1", left, y, left + END, y + w)
-    middle = y + w / 2
-    return (x + END / 2, middle), (right - END / 2, middle)
-
-
-def _implants(part, x1, y1, x2, y2):
-    """rpm, npc and psdm over a group of resistor strips whose poly spans the box."""
-    part.box("rpm", x1 - RPM_OVER, y1 - RPM_OVER, x2 + RPM_OVER, y2 + RPM_OVER)
-    part.box("npc", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    part.box("psdm", x1 - RPM_OVER, y1 - RPM_OVER, x2 + RPM_OVER, y2 + RPM_OVER)
 
 
 def draw(canvas, x0, y0):
@@ -190,9 +159,7 @@ def draw(canvas, x0, y0):
     cap_x1, cap_y1 = plate_x1 + 0.2, 1.0
     cap_x2, cap_y2 = cap_x1 + CF_SIDE, cap_y1 + CF_SIDE
     part.box("met3", plate_x1, 0, plate_x2, cap_y2 + 0.2)
-    part.box("capm", cap_x1, cap_y1, cap_x2, cap_y2)
-    part.box("met4", cap_x1, cap_y1, cap_x2, cap_y2)
-    part.cuts("via3", cap_x1 + 0.3, cap_y1 + 0.3, cap_x2 - 0.3, cap_y2 - 0.3, 0.2, 0.4)
+    mim_plates(part, cap_x1, cap_y1, cap_x2, cap_y2)
 
     # right-hand pad column
     edge = plate_x2 + 1.2
@@ -217,7 +184,7 @@ def draw(canvas, x0, y0):
 
     # resistor ring: xrf low and to the right, R1 above it
     ring_y1 = ve1_y + 0.65
-    inset = RING + MARGIN + RPM_OVER
+    inset = RING + MARGIN + RES_IMPLANT
     strip_x2 = inset + R1_L + 2 * END
     ring_x2 = strip_x2 + inset
     rf_x = strip_x2 - RF_L - 2 * END
@@ -232,8 +199,8 @@ def draw(canvas, x0, y0):
     #   s2 --+
     #   s1 --+
     #   s0 ---- ve1
-    ends = [_strip(part, rf_x, rf_y + k * RF_PITCH, RF_W, RF_L) for k in range(4)]
-    _implants(part, rf_x, rf_y, strip_x2, rf_y + 3 * RF_PITCH + RF_W)
+    ends = [resistor(part, rf_x, rf_y + k * RF_PITCH, RF_W, RF_L) for k in range(4)]
+    resistor_implants(part, rf_x, rf_y, strip_x2, rf_y + 3 * RF_PITCH + RF_W)
     for k, side in ((0, 0), (1, 1), (2, 0)):
         left = rf_x if side == 0 else strip_x2 - END
         part.box("li", left, rf_y + k * RF_PITCH, left + END, rf_y + (k + 1) * RF_PITCH + RF_W)
@@ -259,8 +226,8 @@ def draw(canvas, x0, y0):
     #   c  --+
     #   d  ---- ve2
     #   D  ---- VSS
-    strips = [_strip(part, inset, r1_y + k * R1_PITCH, R1_W, R1_L) for k in range(6)]
-    _implants(part, inset, r1_y, strip_x2, r1_y + 5 * R1_PITCH + R1_W)
+    strips = [resistor(part, inset, r1_y + k * R1_PITCH, R1_W, R1_L) for k in range(6)]
+    resistor_implants(part, inset, r1_y, strip_x2, r1_y + 5 * R1_PITCH + R1_W)
     for k, side in ((1, 1), (2, 0), (3, 1)):
         left = inset if side == 0 else strip_x2 - END
         part.box("li", left, r1_y + k * R1_PITCH, left + END, r1_y + (k + 1) * R1_PITCH + R1_W)

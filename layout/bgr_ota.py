@@ -1,6 +1,6 @@
 """OTA side of peltick_bgr: chopped input pair, NMOS load and driver array, switches and Cc."""
 
-from draw import mos, ring
+from draw import RES_END as END, RES_IMPLANT, mim_plates, mos, resistor, resistor_implants, ring, tap_strip
 from bgr_sources import Shifted, via12, vline, middle, centre_y, gate_reach, tie_dummy
 
 RING = 0.34
@@ -53,9 +53,6 @@ BIAS_X = 74.5
 
 # zero resistor: two strips in series, OTAOUT at the top of A, Cc's top plate at the top of B
 RZ_W, RZ_L, RZ_PITCH = 1.41, 35.8, 2.0
-END = 2.1              # poly beyond the 66/13 marker at each end
-SLOT = 2.0             # licon slot length
-RPM_OVER = 0.2
 
 # input pair units, left to right; x is a dummy unit on VDD
 #
@@ -113,42 +110,6 @@ class Channel:
         for net, xs in self.reach.items():
             y = self.tracks[net]
             self.c.box("met1", min(xs) - WIRE / 2, y - TRACK / 2, max(xs) + WIRE / 2, y + TRACK / 2)
-
-
-def ptap_strip(c, x1, x2, y1, y2):
-    """A p-tap strip under a VSS rail, so every array row has its own tap."""
-    c.box("tap", x1, y1, x2, y2)
-    c.box("li", x1, y1, x2, y2)
-    c.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    c.cuts("licon", x1 + 0.3, y1 + 0.085, x2 - 0.3, y2 - 0.085, 0.17, 0.17)
-    c.cuts("mcon", x1 + 0.3, y1 + 0.085, x2 - 0.3, y2 - 0.085, 0.17, 0.19)
-
-
-def _strip(c, x, y, w, length):
-    """One vertical res_high_po strip with its lower-left poly corner at (x, y); returns both end pads' centres.
-
-    The 66/13 marker spans exactly the body, so its length is the extracted l.
-    """
-    top = y + length + 2 * END
-    c.box("poly", x, y, x + w, top)
-    c.box("polyres", x, y + END, x + w, top - END)
-    across = [x + 0.255, x + w - 0.255 - 0.19]
-    for low in (y, top - END):
-        slot = y + 0.08 if low == y else top - 0.08 - SLOT
-        for left in across:
-            c.box("licon", left, slot, left + 0.19, slot + SLOT)
-        c.box("li", x, low, x + w, low + END)
-        c.cuts("mcon", x + 0.09, low + 0.1, x + w - 0.09, low + END - 0.1, 0.17, 0.19)
-        c.box("met1", x, low, x + w, low + END)
-    centre = x + w / 2
-    return (centre, y + END / 2), (centre, top - END / 2)
-
-
-def _implants(c, x1, y1, x2, y2):
-    """rpm, npc and psdm over a group of resistor strips whose poly spans the box."""
-    c.box("rpm", x1 - RPM_OVER, y1 - RPM_OVER, x2 + RPM_OVER, y2 + RPM_OVER)
-    c.box("npc", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    c.box("psdm", x1 - RPM_OVER, y1 - RPM_OVER, x2 + RPM_OVER, y2 + RPM_OVER)
 
 
 def tracks(names, top):
@@ -244,7 +205,7 @@ def draw(canvas, x0, y0):
         for row_index, x1, x2 in rails:
             if row_index == j:
                 c.box("met1", x1, rail[0], x2, rail[1])
-                ptap_strip(c, x1, x2, rail[0] + 0.03, rail[1] - 0.03)
+                tap_strip(c, x1, x2, rail[0] + 0.03, rail[1] - 0.03, "p")
         for (row_index, k) in island_rails:
             if row_index == j:
                 via12(c, buses[k]["VSS"], sum(rail) / 2)
@@ -320,20 +281,18 @@ def draw(canvas, x0, y0):
     cap_x1, cap_y1 = plate_x1 + 1.2, 0.2
     cap_x2, cap_y2 = cap_x1 + CAP, cap_y1 + CAP
     c.box("met3", plate_x1, 0, plate_x2, cap_y2 + 0.2)
-    c.box("capm", cap_x1, cap_y1, cap_x2, cap_y2)
-    c.box("met4", cap_x1, cap_y1, cap_x2, cap_y2)
-    c.cuts("via3", cap_x1 + 0.3, cap_y1 + 0.3, cap_x2 - 0.3, cap_y2 - 0.3, 0.2, 0.4)
+    mim_plates(c, cap_x1, cap_y1, cap_x2, cap_y2)
     c.box("met2", plate_x1, 0.2, cap_x1 - 0.2, p_bottom + RING)
     c.cuts("via2", plate_x1 + 0.15, 0.35, cap_x1 - 0.35, cap_y2 - 0.2, 0.2, 0.2)
     c.cuts("via", plate_x1 + 0.1, p_bottom + 0.05, cap_x1 - 0.3, p_bottom + RING - 0.05, 0.15, 0.17)
 
     # zero resistor in its own ring right of Cc
-    inset = RING + 0.6 + RPM_OVER
+    inset = RING + 0.6 + RES_IMPLANT
     rz_ring = plate_x2 + 3.6
     strips = [rz_ring + inset, rz_ring + inset + RZ_PITCH]
     strip_y = 0.125 + inset
-    ends = [_strip(c, x, strip_y, RZ_W, RZ_L) for x in strips]
-    _implants(c, strips[0], strip_y, strips[1] + RZ_W, strip_y + RZ_L + 2 * END)
+    ends = [resistor(c, x, strip_y, RZ_W, RZ_L, vertical=True) for x in strips]
+    resistor_implants(c, strips[0], strip_y, strips[1] + RZ_W, strip_y + RZ_L + 2 * END)
     rz_top = strip_y + RZ_L + 2 * END + inset
     ring(c, rz_ring, 0.125, strips[1] + RZ_W + inset, rz_top, "p")
     c.box("met1", strips[1] + RZ_W + inset - 1.6, rz_top, strips[1] + RZ_W + inset, p_bottom + RING)

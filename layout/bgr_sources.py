@@ -1,6 +1,6 @@
 """PMOS side of peltick_bgr: VG source array, cascodes, branch swap, bias, start-up and local inverters."""
 
-from draw import Canvas, mos, ring
+from draw import Canvas, mos, ring, tap_strip
 
 RING = 0.34
 UNIT_W = 2.25          # each source device is two units of this width, l = 9
@@ -92,15 +92,6 @@ def tie_dummy(c, m):
             c.box("met1", x - 0.115, m.top - 0.05, x + 0.115, m.upper_bar[1] + 0.01)
 
 
-def ntap_strip(c, x1, x2, y1, y2):
-    """An n-tap strip under a VDD rail, to keep the array centre within latch-up reach."""
-    c.box("tap", x1, y1, x2, y2)
-    c.box("li", x1, y1, x2, y2)
-    c.box("nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    c.cuts("licon", x1 + 0.3, y1 + 0.085, x2 - 0.3, y2 - 0.085, 0.17, 0.17)
-    c.cuts("mcon", x1 + 0.3, y1 + 0.085, x2 - 0.3, y2 - 0.085, 0.17, 0.19)
-
-
 class Channel:
     """Horizontal met1 tracks with met2 drops onto them."""
 
@@ -156,7 +147,7 @@ def draw(canvas, x0, y0):
         c.box("met1", inner_left, y + UNIT_W + 0.35, inner_right, y + UNIT_W + 0.75)
         c.box("psdm", column[0] - 0.125, y - 0.125, column[4] + UNIT_L + 0.125, y + UNIT_W + 0.125)
         if j < len(rows) - 1:
-            ntap_strip(c, inner_left, inner_right, y + UNIT_W + 0.38, y + UNIT_W + 0.72)
+            tap_strip(c, inner_left, inner_right, y + UNIT_W + 0.38, y + UNIT_W + 0.72, "n")
         for k, letter in enumerate(row):
             m = mos(c, column[k], y, UNIT_W, 9, 1, "p")
             if letter == "x":

@@ -191,3 +191,61 @@ def ring(canvas, x1, y1, x2, y2, kind="p", width=0.34):
     canvas.box(implant, x1 - 0.125, y2 - width - 0.125, x2 + 0.125, y2 + 0.125)
     if kind == "n":
         canvas.box("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+
+def tap_strip(canvas, x1, x2, y1, y2, kind="p"):
+    """A tap strip under a rail (p on VSS, n on VDD), so every row of an array has its own tap."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    canvas.box("tap", x1, y1, x2, y2)
+    canvas.box("li", x1, y1, x2, y2)
+    canvas.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    canvas.cuts("licon", x1 + 0.3, y1 + 0.085, x2 - 0.3, y2 - 0.085, 0.17, 0.17)
+    canvas.cuts("mcon", x1 + 0.3, y1 + 0.085, x2 - 0.3, y2 - 0.085, 0.17, 0.19)
+
+
+RES_END = 2.1          # poly beyond the 66/13 marker at each end
+RES_SLOT = 2.0         # licon slot length
+RES_IMPLANT = 0.2      # rpm and psdm beyond the resistor poly
+
+
+def resistor(canvas, x, y, w, length, vertical=False):
+    """One res_high_po strip with its lower-left poly corner at (x, y); returns both end pads' centres.
+
+    The 66/13 marker spans exactly the body, so its length is the extracted l. The implants are
+    drawn over each group of strips by resistor_implants.
+    """
+    def place(along1, across1, along2, across2):
+        if vertical:
+            return x + across1, y + along1, x + across2, y + along2
+        return x + along1, y + across1, x + along2, y + across2
+
+    far = length + 2 * RES_END
+    canvas.box("poly", *place(0, 0, far, w))
+    canvas.box("polyres", *place(RES_END, 0, far - RES_END, w))
+    slots = [w / 2 - 0.095] if w < 0.6 else [0.255, w - 0.255 - 0.19]
+    for start in (0, far - RES_END):
+        slot = 0.08 if start == 0 else far - 0.08 - RES_SLOT
+        for across in slots:
+            canvas.box("licon", *place(slot, across, slot + RES_SLOT, across + 0.19))
+        canvas.box("li", *place(start, 0, start + RES_END, w))
+        canvas.cuts("mcon", *place(start + 0.1, 0.09, start + RES_END - 0.1, w - 0.09), 0.17, 0.19)
+        canvas.box("met1", *place(start, 0, start + RES_END, w))
+    ends = (RES_END / 2, far - RES_END / 2)
+    if vertical:
+        return tuple((x + w / 2, y + along) for along in ends)
+    return tuple((x + along, y + w / 2) for along in ends)
+
+
+def resistor_implants(canvas, x1, y1, x2, y2):
+    """rpm, npc and psdm over a group of resistor strips whose poly spans the box."""
+    canvas.box("rpm", x1 - RES_IMPLANT, y1 - RES_IMPLANT, x2 + RES_IMPLANT, y2 + RES_IMPLANT)
+    canvas.box("npc", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    canvas.box("psdm", x1 - RES_IMPLANT, y1 - RES_IMPLANT, x2 + RES_IMPLANT, y2 + RES_IMPLANT)
+
+
+def mim_plates(canvas, x1, y1, x2, y2):
+    """capm and the met4 top plate over the box, with via3 under all of it; the met3 bottom plate
+    is the caller's, at least 0.2 um larger on every side."""
+    canvas.box("capm", x1, y1, x2, y2)
+    canvas.box("met4", x1, y1, x2, y2)
+    canvas.cuts("via3", x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3, 0.2, 0.4)
