@@ -208,12 +208,14 @@ def draw(canvas, x0, y0):
     db_x = cascodes["xmcb"].strips[1]
     channel.drop("da", da_x, middle(cascodes["xmca"]))
     channel.drop("db", db_x, middle(cascodes["xmcb"]))
-    # IPTAT swings with the ramp every period, so it leaves on met3 to the right, away from the
-    # da, db, ve1 and vr wiring below; a met2 drop beside da and db put 1 mV spikes on ve1 and vr
+    # IPTAT swings with the ramp every period. It climbs on met4 over the ramp copy's own column and
+    # leaves above the part, clear of the da, db, sa and sb wiring, which it kicked by 1 mV a reset.
     iptat_x, iptat_y = cascodes["xmrc"].strips[1], middle(cascodes["xmrc"])
-    c.stack(iptat_x - 0.3, iptat_y - 0.3, iptat_x + 0.3, iptat_y + 0.3, "met2", "met3")
-    c.box("met3", iptat_x - 0.2, iptat_y - 0.2, right + 2.0, iptat_y + 0.2)
-    pins["IPTAT"] = [(right + 1.7 + x0, iptat_y + y0)]
+    exit_y = n_top + 1.5
+    c.stack(iptat_x - 0.3, iptat_y - 0.3, iptat_x + 0.3, iptat_y + 0.3, "met2", "met4")
+    c.box("met4", iptat_x - 0.2, iptat_y - 0.2, iptat_x + 0.2, exit_y + 0.2)
+    c.box("met4", iptat_x - 0.2, exit_y - 0.2, right + 2.0, exit_y + 0.2)
+    pins["IPTAT"] = [(right + 1.7 + x0, exit_y + y0)]
 
     # small PMOS row, tops aligned so sources meet one VDD rail
     row_top = n_bottom + RING + 1.1 + 2.0

@@ -60,7 +60,7 @@ The first top-level wiring took each pad up to met3 and ran met3 into the channe
 With every channel stub on met2, LVS found ve1 merged into VSS. The VSS stubs start at pads set back 1.1 um from the MOS parts' left edges and crossed the parts' own met2 wiring on the way out. Fix: those two stubs run on met3 over the parts, and only pads on a part's very edge leave on met2.
 
 ## Ramp edge coupled into the branch nodes
-With the core extracted, start-up at slow never settled within 2%, because the voltage across R1 dipped by 2.1% for about 1 ns at every ramp reset. The IPTAT line ran on met2 beside the da and db drops and across the ve1 and vr tracks, and its 0.8 V reset edge coupled about 0.14 fF into ve1 and 0.06 fF into vr. vr carries only tens of fF, so that was about 1 mV. Decoupling VGC at the comparator or VCP in the core did not change the dip. Fix: IPTAT leaves the cascode on met3 to the right, away from that wiring. The dip fell to 1.9% and start-up at slow is 2.07 us. The rest is coupling that remains into vr.
+With the core extracted, start-up at slow never settled within 2%, because the voltage across R1 dipped by 2.1% for about 1 ns at every ramp reset. The IPTAT line ran on met2 beside the da and db drops and across the ve1 and vr tracks, and its 0.8 V reset edge coupled about 0.14 fF into ve1 and 0.06 fF into vr. vr carries only tens of fF, so that was about 1 mV. Decoupling VGC at the comparator or VCP in the core did not change the dip. First fix: IPTAT left the cascode on met3 to the right, which cut the dip to 1.9%. But that met3 ran straight over the drain and sources of xmcb, and once the reset one-shot sharpened the edge the dip was back at 2.1% and the CI run of 12d5006 missed start-up at slow. Fix: IPTAT climbs on met4 over the ramp copy's own column and leaves above the part. The coupling into db and sb fell from about 0.1 fF to below 0.03 fF, the dip is 0.46%, and start-up is 1.66, 2.07 and 1.12 us at tt, slow and fast.
 
 ## Shape of f(T) moved with the passives and the supply
 After the one-point trim, the crossings of passives against transistors left up to 1.6 C at 125 C (ff, 1.7 V, res and cap low, on the extracted core). Splitting the period into its terms (`make period-terms`) showed that the core's I_PTAT/V_CTAT kept its shape within 0.06 C and the ramp within 0.17 C. The 10.3 ns that every period spent in the comparator delay (3.4 ns) and in the reset (6.9 ns) did not scale with the ramp, and it gave 0.63 C of the 0.81 C at tt with low passives. The reset lasted until the comparator had released, so its length followed the comparator and the supply. Three attempts, each from `make crossings` or the same tempco runs, against a typical curve of the same circuit:
