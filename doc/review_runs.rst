@@ -9,6 +9,28 @@ Runs on the "extracted core" simulate peltick_bgr as Magic extracted it from
 peltick_ramp on their schematics. "3f3d865 schematic" is the netlists of that commit with the
 estimated wire loads that the same commit removed.
 
+Schematic and extracted core
+----------------------------
+
+The extracted figures are from the CI run of 12d5006 (``bash .ci/run`` on a clean clone, empty
+HOME), except start-up, which is ``signoff sim`` on 0ad2603 after the IPTAT reroute. The
+schematic figures are ``signoff sim --schematic`` on 0ad2603, with no estimated wire loads left
+in peltick_bgr. Both tempco columns are judged against the typical curve of the extracted core.
+
+=============================  ======================  ======================
+row                            schematic               extracted core
+=============================  ======================  ======================
+frequency at 27 C, tt          2.758 MHz               2.744 MHz (2.738 on 0ad2603)
+start-up, tt / slow / fast     1.39 / 1.74 / 0.94 us   1.66 / 2.07 / 1.12 us
+phase margin, tt / slow / fast 66.8 / 70.9 / 66.5 deg  65.3 / 69.0 / 67.0 deg
+trim error, tt / slow / fast   0.21 / 0.40 / 0.90 C    0.01 / 0.50 / 0.62 C
+=============================  ======================  ======================
+
+The drawn core lowers the frequency by 0.5 to 0.7% and slows start-up by about 20%. The ten
+mismatch samples at each corner on the extracted core (CI, 12d5006) give a trim error of 0.13
+to 0.66 C at tt, 0.20 to 1.06 C at slow and 0.32 to 1.21 C at fast. That CI run took 51 min
+44 s and 318 CPU minutes; tempco took 300 to 500 CPU seconds a point.
+
 Crossings (C1)
 --------------
 
