@@ -46,10 +46,10 @@ logic:
 	bash benches/logic.sh
 
 signoff: deps rtl layout
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 test: rtl pytest signoff
 
