@@ -8,7 +8,7 @@ VVP := build/rtl/peltick_ctrl.vvp
 GDS := build/gds/peltick_bgr.gds
 SIM := build/sim/peltick_bgr.spice
 
-.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms clean
+.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms records plots clean
 
 all: rtl layout
 
@@ -76,6 +76,17 @@ period-terms: rtl layout
 		echo "== $$corner"; \
 		$(PYTHON) review/period_terms.py build/period_terms/spec/period_terms/$$corner 1.8 || exit 1; \
 	done
+
+# the model's reading error in 1 C steps at each corner, and the tester's trim, outside CI
+records: rtl layout
+	$(SIGNOFF) sim review/records.toml linearity --corner tt,slow,fast -j 3 --out build/records
+
+# datasheet plots, committed; LABEL names the runs that the two folders come from
+SIGNOFF_RUN ?= build/signoff/peltick
+RECORDS ?= build/records
+LABEL ?= local run
+plots: deps
+	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --records $(RECORDS) --label "$(LABEL)"
 
 clean:
 	rm -rf build

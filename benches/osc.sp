@@ -13,7 +13,7 @@ xana vdd 0 pwrup chop osc peltick_analog
 
 .control
 save v(osc) i(vdd)
-tran 1n 39u
+tran 5n 39u
 
 * four periods in each state, after start-up (5 us at slow) and after the CHOP toggle
 meas tran per0 trig v(osc) val=$&vhalf td=5u rise=1 targ v(osc) val=$&vhalf td=5u rise=5

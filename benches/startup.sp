@@ -12,7 +12,7 @@ xana vdd 0 pwrup chop osc peltick_analog
 
 .control
 save v(pwrup) v(xana.xbgr.vr) v(xana.xbgr.ve2)
-tran 2n 12u
+tran 5n 12u
 let vr1 = v(xana.xbgr.vr)-v(xana.xbgr.ve2)
 let pwrup = v(pwrup)
 set wr_singlescale

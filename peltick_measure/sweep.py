@@ -52,7 +52,7 @@ class Timing:
     periods: int = 4
     least: int = 2
     slowest: float = 0.7
-    step: float = 2e-9
+    step: float = 5e-9
     edge: float = 1e-9
 
     def counting(self, temp):
@@ -106,8 +106,15 @@ class Sweep:
         return self.points[name]
 
 
-def deck(runs, includes, timing, probe=None, title="peltick_analog temperature sweep"):
-    """One deck that runs every Run in order, writing <name>.dat with OSC and CHOP for each."""
+ANALOG = ("xdut vdd 0 pwrup chop osc peltick_analog",)
+
+
+def deck(runs, includes, timing, probe=None, title="peltick_analog temperature sweep", circuit=ANALOG,
+         vectors=("v(osc)", "v(chop)")):
+    """One deck that runs every Run in order, writing <name>.dat with the vectors for each.
+
+    circuit holds the instance lines, between PWRUP and CHOP (from kit buffers) and the supply vdd.
+    """
     if not runs:
         raise MeasureError("a sweep needs at least one run")
     if len({run.name for run in runs}) != len(runs):
@@ -126,13 +133,13 @@ def deck(runs, includes, timing, probe=None, title="peltick_analog temperature s
              "* PWRUP and CHOP through kit buffers on the logic supply",
              f"xpwrup pwrup_in 0 0 vlogic vlogic pwrup {BUFFER}",
              f"xchop chop_in 0 0 vlogic vlogic chop {BUFFER}",
-             "xdut vdd 0 pwrup chop osc peltick_analog",
+             *circuit,
              "",
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
              "set wr_vecnames",
-             "save v(osc) v(chop)"]
+             "save " + " ".join(vectors)]
     for run in runs:
         lines += ["",
                   f"* {run.name}: {run.temp:g} C, {run.supply:g} V",
@@ -142,7 +149,7 @@ def deck(runs, includes, timing, probe=None, title="peltick_analog temperature s
                   f"alter @vchop[pulse] = [ {_pulse(run.supply, timing.toggle(run.temp), timing.edge, bare=True)} ]",
                   f"option temp={run.temp:g}",
                   f"tran {timing.step:g} {timing.stop(run.temp):.12g}",
-                  f"wrdata {run.name}.dat v(osc) v(chop)"]
+                  f"wrdata {run.name}.dat " + " ".join(vectors)]
         if probe:
             lines += [f"let probe_{run.name} = {probe}", f"print probe_{run.name}"]
         lines.append("destroy all")
@@ -216,6 +223,21 @@ def simulate(folder, runs, includes, timing=Timing(), probe=None, name="sweep"):
     path = folder / f"{name}.sp"
     path.write_text(deck(runs, includes, timing, probe))
 
+    output, cpu = run_ngspice(folder, path, name)
+    notes = check_log(output, runs)
+
+    values = probes(output, runs) if probe else {}
+    points = {}
+    for run in runs:
+        record = read_wrdata(folder / f"{run.name}.dat", ["osc", "chop"])
+        points[run.name] = measure(record, run, timing)
+        points[run.name].probe = values.get(run.name, math.nan)
+    simulated = sum(point.freq_hz * timing.stop(point.run.temp) for point in points.values())
+    return Sweep(points, notes, cpu, simulated)
+
+
+def run_ngspice(folder, path, name):
+    """Run one deck in batch mode in folder. Returns the log with stderr after it, and the CPU seconds."""
     # A run outside signoff needs the kit's start-up settings.
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
@@ -227,18 +249,7 @@ def simulate(folder, runs, includes, timing=Timing(), probe=None, name="sweep"):
     with open(log, "w") as out, open(errors, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=out, stderr=err)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode:
-        raise MeasureError(f"ngspice exited with {process.returncode}; see {log}")
-    output = log.read_text(errors="replace")
-    notes = check_log(output + "\n" + errors.read_text(errors="replace"), runs)
-
-    values = probes(output, runs) if probe else {}
-    points = {}
-    for run in runs:
-        record = read_wrdata(folder / f"{run.name}.dat", ["osc", "chop"])
-        points[run.name] = measure(record, run, timing)
-        points[run.name].probe = values.get(run.name, math.nan)
-    cpu = usage.ru_utime + usage.ru_stime
-    simulated = sum(point.freq_hz * timing.stop(point.run.temp) for point in points.values())
-    return Sweep(points, notes, cpu, simulated)
+    if os.waitstatus_to_exitcode(status):
+        raise MeasureError(f"ngspice exited with {os.waitstatus_to_exitcode(status)}; see {log}")
+    text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
+    return text, usage.ru_utime + usage.ru_stime

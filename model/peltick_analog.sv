@@ -1,0 +1,107 @@
+`timescale 1ns/1fs
+
+// Real-number model of peltick_analog. The PTAT current of the present CHOP state charges
+// C_EFF from zero until the ramp passes V_CTAT plus the comparator offset, so one period is
+// C_EFF (V_CTAT + V_OFFSET) / I_PTAT + T_COMP + T_RESET. The constants come from the model
+// bench (benches/model.py) at one corner, and the defaults are its typical figures.
+module peltick_analog #(
+    // bandgap, one value a CHOP state
+    parameter real I_PTAT_LOW  = 1.573e-6,   // A, into VC at mid-ramp
+    parameter real I_PTAT_HIGH = 1.573e-6,
+    parameter real V_CTAT_LOW  = 0.6600,     // V, comparator input
+    parameter real V_CTAT_HIGH = 0.6600,
+
+    // ramp and comparator
+    parameter real C_EFF    = 0.790e-12,     // F, I_PTAT over the ramp slope at mid-ramp
+    parameter real V_OFFSET = 0.0,           // V, comparator offset not held in T_COMP
+    parameter real T_COMP   = 3.4e-9,        // s, VC crossing V_CTAT to TRIP at mid-supply
+    parameter real T_RESET  = 2.6e-9,        // s, TRIP to the ramp's restart
+    parameter real T_START  = 1.5e-6,        // s, PWRUP to the first ramp
+
+    // supply range the constants hold for
+    parameter real VDD_MIN = 1.7,
+    parameter real VDD_MAX = 1.9
+) (
+    input  real  vdd,
+    input  real  vss,
+    input  logic pwrup,
+    input  logic chop,
+    output logic osc
+);
+
+    localparam real NS = 1.0e9;
+
+    real     vc = 0.0;
+    realtime last_update;
+    bit      supply_warned = 1'b0;
+
+    function automatic real current_of(input logic state);
+        return state === 1'b1 ? I_PTAT_HIGH : I_PTAT_LOW;
+    endfunction
+
+    function automatic real current();
+        return current_of(chop);
+    endfunction
+
+    function automatic real threshold();
+        return (chop === 1'b1 ? V_CTAT_HIGH : V_CTAT_LOW) + V_OFFSET;
+    endfunction
+
+    function automatic bit supply_ok();
+        return vdd - vss >= VDD_MIN - 1.0e-6 && vdd - vss <= VDD_MAX + 1.0e-6;
+    endfunction
+
+    // Ramp up to the threshold of the present CHOP state. A CHOP change mid-ramp keeps the
+    // charge on C_EFF and carries on with the other state's current and threshold.
+    task automatic ramp();
+        real  remaining;
+        logic state;
+        vc = 0.0;
+        last_update = $realtime;
+        forever begin
+            state = chop;
+            remaining = (threshold() - vc) * C_EFF / current();
+            if (remaining <= 0.0) return;
+            fork
+                #(remaining * NS);
+                @(chop);
+            join_any
+            disable fork;
+            if (chop === state) return;
+            vc += current_of(state) * ($realtime - last_update) / NS / C_EFF;
+            last_update = $realtime;
+        end
+    endtask
+
+    task automatic run();
+        #(T_START * NS);
+        forever begin
+            ramp();
+            #(T_COMP * NS);
+            osc = 1'b1;
+            #(T_RESET * NS);
+            osc = 1'b0;
+        end
+    endtask
+
+    // Power-down stops the oscillator at once, with OSC low and C_T empty.
+    always begin
+        osc = 1'b0;
+        vc  = 0.0;
+        wait (pwrup === 1'b1);
+        if (!supply_ok()) begin
+            if (!supply_warned)
+                $warning("peltick_analog model: supply %0.3f V is outside %0.2f to %0.2f V, OSC held low",
+                         vdd - vss, VDD_MIN, VDD_MAX);
+            supply_warned = 1'b1;
+            wait (pwrup !== 1'b1);
+        end else begin
+            fork
+                run();
+                wait (pwrup !== 1'b1);
+            join_any
+            disable fork;
+        end
+    end
+
+endmodule

@@ -1,0 +1,114 @@
+"""The terms of the oscillator period, taken from the ramp, comparator and reset waveforms."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from . import signals
+from .errors import MeasureError
+
+
+@dataclasses.dataclass(frozen=True)
+class RampTerms:
+    """Means over the whole periods of one window. Times in s, current in A, charge in F."""
+
+    i_ptat: float
+    v_ctat: float
+    c_eff: float
+    t_comp: float
+    t_reset: float
+    period: float
+    periods: int
+
+    def model_period(self, v_offset=0.0):
+        """The model's period: ramp from an empty C_T to the threshold, then delay and reset."""
+        return self.c_eff * (self.v_ctat + v_offset) / self.i_ptat + self.t_comp + self.t_reset
+
+
+def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
+    """Ramp current, CTAT voltage, effective capacitance, comparator delay and reset interval.
+
+    Each period runs from one TRIP rise to the next. Its ramp current is read where VC passes
+    half of V_CTAT, and the slope there is taken between 40% and 60% of V_CTAT, so
+    C_eff = I_PTAT / slope. The comparator delay runs from VC crossing V_CTAT to TRIP at
+    mid-supply. The reset interval runs from TRIP to the ramp's restart from an empty C_T. The
+    reset switch's charge kicks VC below ground as it opens, so where VC dips below zero the
+    restart is where it climbs back through zero. Where VC stays above zero the switch has left
+    charge behind, which the model knows nothing of: the restart is then where VC leaves its
+    lowest value by step, less the time the slope takes to climb step.
+    """
+    time, vc = signals._arrays(time, vc)
+    for name, signal in (("vctat", vctat), ("trip", trip), ("current", current)):
+        if np.shape(signal) != time.shape:
+            raise MeasureError(f"{name} does not have one value a time point")
+    vctat, trip, current = (np.asarray(signal, dtype=float) for signal in (vctat, trip, current))
+    if not (np.all(np.isfinite(vctat)) and np.all(np.isfinite(trip)) and np.all(np.isfinite(current))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if not supply > 0:
+        raise MeasureError(f"the supply must be positive, not {supply:g}")
+
+    trips = signals.edges_in(time, trip, supply / 2, start, stop)
+    if len(trips) < 2:
+        raise MeasureError(f"{len(trips)} TRIP rises between {start:g} and {stop:g} s, and one period needs two")
+    v_ctat = signals._time_mean(time, vctat, trips[0], trips[-1])
+    if not 0 < v_ctat < supply:
+        raise MeasureError(f"V_CTAT of {v_ctat:g} V is outside the supply")
+
+    currents, capacitances, delays, resets = [], [], [], []
+    for begin, end in zip(trips[:-1], trips[1:]):
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"the period at {begin:g} s has fewer than four samples")
+
+        # restart and mid-ramp
+        lowest = np.nonzero(inside)[0][np.argmin(vc[inside])]
+        low_time, low_value = time[lowest], vc[lowest]
+        marks = []
+        for share in (0.4, 0.5, 0.6):
+            found = signals.crossings(time, vc, share * v_ctat, rising=True)
+            found = found[(found > low_time) & (found < end)]
+            if not len(found):
+                raise MeasureError(f"VC never passes {share:.0%} of V_CTAT in the period at {begin:g} s")
+            marks.append(float(found[0]))
+        slope = 0.2 * v_ctat / (marks[2] - marks[0])
+        mid = marks[1]
+        current_mid = signals.value_at(time, current, mid)
+        if not current_mid > 0:
+            raise MeasureError(f"the ramp current at {mid:g} s is {current_mid:g} A, not positive")
+
+        if low_value < 0:
+            leave = signals.crossings(time, vc, 0.0, rising=True)
+            shift = 0.0
+        else:
+            leave = signals.crossings(time, vc, low_value + step, rising=True)
+            shift = step / slope
+        leave = leave[(leave >= low_time) & (leave <= mid)]
+        if not len(leave):
+            raise MeasureError(f"VC never leaves its lowest value in the period at {begin:g} s")
+        restart = float(leave[-1]) - shift
+
+        above = signals.crossings(time, vc - vctat, 0.0, rising=True)
+        above = above[(above > mid) & (above < end)]
+        if not len(above):
+            raise MeasureError(f"VC never crosses V_CTAT in the period at {begin:g} s")
+
+        currents.append(current_mid)
+        capacitances.append(current_mid / slope)
+        delays.append(end - float(above[0]))
+        resets.append(restart - begin)
+
+    if min(delays) <= 0 or min(resets) <= 0:
+        raise MeasureError("a comparator delay or reset interval is not positive")
+    return RampTerms(i_ptat=float(np.mean(currents)), v_ctat=v_ctat, c_eff=float(np.mean(capacitances)),
+                     t_comp=float(np.mean(delays)), t_reset=float(np.mean(resets)),
+                     period=float((trips[-1] - trips[0]) / (len(trips) - 1)), periods=len(trips) - 1)
+
+
+def count_error_pct(model_count, transistor_count):
+    """Distance of the model's count from the transistors', in percent of the latter."""
+    for name, value in (("model", model_count), ("transistor", transistor_count)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"the {name} count must be a positive number, not {value!r}")
+    return 100.0 * abs(model_count - transistor_count) / transistor_count
+

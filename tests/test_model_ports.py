@@ -1,0 +1,23 @@
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def model_ports():
+    text = (ROOT / "model" / "peltick_analog.sv").read_text()
+    header = re.search(r"module\s+peltick_analog\s*#\(.*?\)\s*\((.*?)\);", text, re.S)
+    assert header, "no module header in the model"
+    return re.findall(r"\b(?:input|output)\s+(?:real|logic)\s+(\w+)", header[1])
+
+
+def subcircuit_ports():
+    for line in (ROOT / "ip" / "peltick_analog.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] == "peltick_analog":
+            return [word.lower() for word in words[2:]]
+    raise AssertionError("no peltick_analog subcircuit")
+
+
+def test_model_has_the_subcircuit_ports_in_order():
+    assert model_ports() == subcircuit_ports() == ["vdd", "vss", "pwrup", "chop", "osc"]

@@ -67,3 +67,9 @@ After the one-point trim, the crossings of passives against transistors left up 
 - The circuit after the OTA change (supply term at fast mostly gone) left 1.60 C at ff, 1.7 V, low passives and 1.11 C at ss, 1.7 V, low passives, with 0.80 C at tt with low passives.
 - A reset one-shot from TRIP, NOR(delay1, delay4), with the three pulse stages at L = 1, cut tt with low passives to 0.63 C but raised the 1.7 V crossings to 1.98 and 1.55 C: the slow L = 1 stages made the pulse, and so the period, depend more on the supply.
 - The same one-shot with L = 0.5 pulse stages (a pulse of about 1 ns) and the reset switch doubled to W = 8 gave 1.18 C at ff and 1.15 C at ss, both at 1.7 V with low passives, judged against a tt run of the same circuit at the same temperatures. This is the design now. The 1 C aim is still missed at those two crossings; the rest of the error is the comparator delay and the supply dependence of the chain, which a two-capacitor ramp that hides the reset, or a delay that tracks the ramp, would take out.
+
+## Model read 2.3% fast
+The first model bench at tt gave a model count of 171 against 167.15 from the transistors. Each ramp starts about 16 mV below ground, because the 8 um reset switch pushes its channel charge onto C_T as it opens, and the climb back to zero took 8.3 ns of every 365 ns period that the model did not have. Fix: the reset interval now runs from TRIP until VC climbs back through zero, which is where the model's empty C_T starts. Where VC stays above zero the switch has left charge behind, which stays outside the model on purpose, so a weak reset switch shows as a model miss (planted fault reset_switch). The model then agreed within 0.50, 0.06 and 1.31% at tt, slow and fast.
+
+## Transient steps of 1 and 2 ns
+The conversion, test-mode and oscillator decks ran with a 1 ns maximum step and the tempco and model sweeps with 2 ns, so the 124 us of power-down before a conversion alone cost 124,000 steps. The CI run of 12d5006 took 51 min 44 s against the 30 minute aim. Fix: 5 ns maximum steps, with ngspice's truncation error still setting the steps at the edges. The oscillator bench at tt moved from 2.73834 to 2.73870 MHz (0.013%, about 0.03 C) and took 35 instead of 77 s; a conversion at tt took 419 instead of 808 s, a tempco point at tt 261 instead of 369 s, and start-up at slow stayed at 2.07 us. The comparator bench keeps its 0.2 ns step, because at 0.5 ns its delay at slow read 4.215 against 4.234 ns. The typical curve was made again at the new step.
