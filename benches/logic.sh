@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Builds and runs the peltick_ctrl testbench in Icarus, and prints its failure count
+# Builds and runs the peltick_ctrl testbench around the analog model in Icarus, and prints its failure count
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -19,26 +19,40 @@ for tool in iverilog vvp; do
     fi
 done
 
-if ! iverilog -g2012 -o "$work/logic_tb.vvp" \
-        "$root/rtl/peltick_ctrl.sv" "$root/benches/logic_tb.sv" 2> "$work/iverilog.log"; then
-    cat "$work/iverilog.log" >&2
-    echo "logic.sh: compile failed" >&2
-    exit 1
-fi
+# name, seed, CHOP-high current skew and start phase shift of each run
+runs=(
+    "chop_fast 24601 0.01 0.0"
+    "chop_slow 8191 -0.01 0.5"
+)
 
-# vvp exits 0 even when the bench stops early, so the figure line is the proof of a full run.
-if ! vvp -n "$work/logic_tb.vvp" > "$work/logic.log" 2>&1; then
-    cat "$work/logic.log" >&2
-    echo "logic.sh: vvp failed" >&2
-    exit 1
-fi
+total=0
+for run in "${runs[@]}"; do
+    read -r name seed skew shift <<< "$run"
 
-grep -v '^failures = ' "$work/logic.log" >&2 || true
+    if ! iverilog -g2012 -o "$work/$name.vvp" \
+            -P logic_tb.SEED="$seed" -P logic_tb.CHOP_SKEW="$skew" -P logic_tb.PHASE_SHIFT="$shift" \
+            "$root/rtl/peltick_ctrl.sv" "$root/model/peltick_analog.sv" "$root/benches/logic_tb.sv" \
+            2> "$work/$name.iverilog.log"; then
+        cat "$work/$name.iverilog.log" >&2
+        echo "logic.sh: $name: compile failed" >&2
+        exit 1
+    fi
 
-figures=$(grep -E '^failures = [0-9]+$' "$work/logic.log" || true)
-if [[ $(printf '%s' "$figures" | grep -c '^failures') -ne 1 ]]; then
-    echo "logic.sh: the bench did not print exactly one failure count" >&2
-    exit 1
-fi
+    # vvp exits 0 even when the bench stops early, so the figure line is the proof of a full run.
+    if ! vvp -n "$work/$name.vvp" > "$work/$name.log" 2>&1; then
+        cat "$work/$name.log" >&2
+        echo "logic.sh: $name: vvp failed" >&2
+        exit 1
+    fi
 
-echo "$figures"
+    grep -v '^failures = ' "$work/$name.log" | sed "s/^/$name: /" >&2 || true
+
+    figures=$(grep -E '^failures = [0-9]+$' "$work/$name.log" || true)
+    if [[ $(printf '%s' "$figures" | grep -c '^failures') -ne 1 ]]; then
+        echo "logic.sh: $name: the bench did not print exactly one failure count" >&2
+        exit 1
+    fi
+    total=$((total + ${figures#failures = }))
+done
+
+echo "failures = $total"

@@ -3,18 +3,32 @@
 // Self-checking testbench of peltick_ctrl
 module logic_tb;
 
-    parameter real OSC_MHZ = 3.0;
-    parameter int  SEED    = 24601;
+    parameter real OSC_MHZ     = 3.0;
+    parameter real CHOP_SKEW   = 0.01;
+    parameter real PHASE_SHIFT = 0.0;
+    parameter int  SEED        = 24601;
 
-    localparam real CLK_PERIOD  = 1.0e9 / 32768.0;
-    localparam real START_WIDTH = 1000.0;
-    localparam real GATE_HIGH   = 10000.0;
-    localparam real GATE_LOW    = 6000.0;
-    localparam real SETTLE_NS   = 5000.0;
-    localparam real ARM_WAIT    = 5.0 * CLK_PERIOD;
-    localparam real RUN_LIMIT   = 60.0e6;
+    localparam real CLK_PERIOD   = 1.0e9 / 32768.0;
+    localparam real START_WIDTH  = 1000.0;
+    localparam real GATE_HIGH    = 10000.0;
+    localparam real GATE_LOW     = 6000.0;
+    localparam real SETTLE_NS    = 5000.0;
+    localparam real ARM_WAIT     = 5.0 * CLK_PERIOD;
+    localparam real RUN_LIMIT    = 60.0e6;
+    localparam int  HOLD_PERIODS = 3;
 
-    logic        clk = 1'b0, resetn = 1'b1, start = 1'b0, testen = 1'b0, gate = 1'b0, osc = 1'b0;
+    // Oscillator model constants
+    localparam real C_EFF    = 0.790e-12;
+    localparam real V_CTAT   = 0.6600;
+    localparam real V_OFFSET = 0.0;
+    localparam real T_COMP   = 3.4e-9;
+    localparam real T_RESET  = 2.6e-9;
+    localparam real T_START  = 1.5e-6;
+    localparam int  RATES    = 5;
+    localparam int  PHASES   = 8;
+
+    logic        clk = 1'b0, resetn = 1'b1, start = 1'b0, testen = 1'b0, gate = 1'b0;
+    wire         osc;
     logic [11:0] count;
     logic        done, testout, pwrup, chop;
 
@@ -25,15 +39,62 @@ module logic_tb;
 
     int  failures = 0;
     int  seed = SEED;
-    real osc_mhz = OSC_MHZ;
     bit  finished = 1'b0;
 
     function automatic real random_fraction();
         return $dist_uniform(seed, 0, 9999) / 10000.0;
     endfunction
 
+    // Oscillator models
+    // Each rate has its own bank of models whose start delays step through one OSC
+    // period, and a conversion takes a random one, so OSC starts at a random phase of
+    // CLK. CHOP high runs the PTAT current CHOP_SKEW above CHOP low.
+    function automatic real rate_mhz(input int index);
+        case (index)
+            0:       return OSC_MHZ;
+            1:       return 2.08;
+            2:       return 2.5;
+            3:       return 3.47;
+            default: return 5.0;
+        endcase
+    endfunction
+
+    function automatic real model_mhz(input real current);
+        return 1.0e-6 / (C_EFF * (V_CTAT + V_OFFSET) / current + T_COMP + T_RESET);
+    endfunction
+
+    function automatic real low_current(input real mhz);
+        return C_EFF * (V_CTAT + V_OFFSET) / (1.0e-6 / mhz - T_COMP - T_RESET);
+    endfunction
+
+    function automatic real start_delay(input int index);
+        return T_START + (index % PHASES + PHASE_SHIFT) / PHASES * 1.0e-6 / rate_mhz(index / PHASES);
+    endfunction
+
+    int  rate = 0, phase = 0, model_index;
+    real mhz_low = OSC_MHZ, mhz_high = OSC_MHZ;
+    wire [RATES * PHASES - 1:0] model_pwrup, model_osc;
+
+    assign model_index = rate * PHASES + phase;
+    assign osc = model_osc[model_index];
+
+    for (genvar index = 0; index < RATES * PHASES; index++) begin : bank
+        assign model_pwrup[index] = pwrup && model_index == index;
+
+        peltick_analog #(
+            .I_PTAT_LOW(low_current(rate_mhz(index / PHASES))),
+            .I_PTAT_HIGH((1.0 + CHOP_SKEW) * low_current(rate_mhz(index / PHASES))),
+            .V_CTAT_LOW(V_CTAT), .V_CTAT_HIGH(V_CTAT), .C_EFF(C_EFF), .V_OFFSET(V_OFFSET),
+            .T_COMP(T_COMP), .T_RESET(T_RESET), .T_START(start_delay(index))
+        ) model (
+            .vdd(1.8), .vss(0.0), .pwrup(model_pwrup[index]), .chop(chop), .osc(model_osc[index])
+        );
+    end
+
+    always @(negedge pwrup) phase = $dist_uniform(seed, 0, PHASES - 1);
+
     function automatic real osc_period();
-        return 1000.0 / osc_mhz;
+        return 1000.0 / (mhz_low < mhz_high ? mhz_low : mhz_high);
     endfunction
 
     function automatic real abs_real(input real value);
@@ -56,26 +117,19 @@ module logic_tb;
     endtask
 
     // Clock
-    always #(CLK_PERIOD / 2.0) clk = ~clk;
+    // A held CLK skips its toggles on the half-period grid, so it resumes in phase.
+    bit clk_held = 1'b0;
 
-    // Oscillator model
-    // It runs only while PWRUP is high, starts after a random delay and finishes
-    // the pulse it is in when PWRUP falls.
     always begin
-        osc = 1'b0;
-        @(posedge pwrup);
-        #(1000.0 + 2000.0 * random_fraction());
-        while (pwrup === 1'b1) begin
-            osc = 1'b1;
-            #(osc_period() / 2.0);
-            osc = 1'b0;
-            if (pwrup === 1'b1) #(osc_period() / 2.0);
-        end
+        #(CLK_PERIOD / 2.0);
+        if (!clk_held) clk = ~clk;
     end
 
     // Event records
     int  pwrup_rises = 0, pwrup_falls = 0, done_rises = 0, windows_opened = 0, osc_edges = 0;
     real pwrup_rise_t, pwrup_fall_t, chop_rise_t, chop_fall_t, chop_change_t = 0.0;
+    real chop_high_ns = 0.0;
+    bit  chop_was_high = 1'b0;
     real done_rise_t = -1.0, gate_rise_t = -1.0, gate_fall_t = -1.0, testen_fall_t = -1.0e12;
     int  window_edges = 0;
     real window_first_t = 0.0, window_settle = 0.0;
@@ -105,22 +159,42 @@ module logic_tb;
     always @(posedge chop) chop_rise_t = $realtime;
     always @(negedge chop) chop_fall_t = $realtime;
 
+    // CHOP-high time so far
+    function automatic real chop_high_time();
+        return chop_high_ns + (chop_was_high ? $realtime - chop_change_t : 0.0);
+    endfunction
+
     // OSC edges between the CLK edges that open and close a normal window, and
     // between the GATE edges. Every end of a window passes the same synchroniser
     // depth, so COUNT must equal these exactly.
     int  window_open_mark = 0, window_close_mark = 0, gate_rise_mark = 0, gate_fall_mark = 0;
+    real window_open_t = 0.0, window_close_t = 0.0, window_open_high = 0.0, window_close_high = 0.0;
+    real gate_rise_high = 0.0, gate_fall_high = 0.0;
 
     always @(posedge chop)
-        if (!test_phase) window_open_mark = osc_edges;
+        if (!test_phase) begin
+            window_open_mark = osc_edges;
+            window_open_t    = $realtime;
+            window_open_high = chop_high_time();
+        end
 
     always @(negedge chop)
         if (!test_phase) begin
             @(posedge clk);
             window_close_mark = osc_edges;
+            window_close_t    = $realtime;
+            window_close_high = chop_high_time();
         end
 
-    always @(posedge gate) gate_rise_mark = osc_edges;
-    always @(negedge gate) gate_fall_mark = osc_edges;
+    always @(posedge gate) begin
+        gate_rise_mark = osc_edges;
+        gate_rise_high = chop_high_time();
+    end
+
+    always @(negedge gate) begin
+        gate_fall_mark = osc_edges;
+        gate_fall_high = chop_high_time();
+    end
 
     // Synchronised window, seen from the OSC edges
     always @(posedge osc) begin
@@ -147,6 +221,8 @@ module logic_tb;
 
     // CHOP in test mode moves only just after a GATE fall
     always @(chop) begin
+        if (chop_was_high) chop_high_ns += $realtime - chop_change_t;
+        chop_was_high = chop === 1'b1;
         chop_change_t = $realtime;
         if (test_phase)
             check(gate_fall_t > gate_rise_t && $realtime > gate_fall_t &&
@@ -167,15 +243,41 @@ module logic_tb;
         testout_edge_mark = osc_edges;
     end
 
-    // Unknown outputs, CHOP outside PWRUP and TESTOUT outside test mode
+    // Counter enable
+    // The window, the GATE arm and GATE each reach the counter through two OSC-domain
+    // flip-flops, so the enable may change only on an OSC edge and no sooner than the
+    // second OSC edge after its source. Both ends of a window pass the same depth, so a
+    // shallower synchroniser leaves every count right and shows only here.
+    int  source_mark = 0;
+    real osc_rise_t = -1.0;
+
+    always @(posedge osc) osc_rise_t = $realtime;
+    always @(dut.window, dut.arm, gate) source_mark = osc_edges;
+
+    always @(dut.counting)
+        if (x_watch && resetn === 1'b1) begin
+            check(osc === 1'b1 && $realtime == osc_rise_t, "counter enable changed away from an OSC edge");
+            check(osc_edges - source_mark >= 2,
+                  $sformatf("counter enable followed its source after %0d OSC edges", osc_edges - source_mark));
+        end
+
+    // Unknown outputs
+    // Checked on every output change and sampled, from the first reset onward
+    task automatic check_known();
+        if (x_watch && (^{count, done, testout, pwrup, chop}) === 1'bx) begin
+            failures++;
+            if (x_reports < 10)
+                $display("check failed at %0.3f us: unknown output", $realtime / 1000.0);
+            x_reports++;
+        end
+    endtask
+
+    always @(count, done, testout, pwrup, chop, x_watch) check_known();
+
+    // CHOP outside PWRUP and TESTOUT outside test mode
     always #50 begin
+        check_known();
         if (x_watch) begin
-            if ((^{count, done, testout, pwrup, chop}) === 1'bx) begin
-                failures++;
-                if (x_reports < 10)
-                    $display("check failed at %0.3f us: unknown output", $realtime / 1000.0);
-                x_reports++;
-            end
             if (chop === 1'b1 && pwrup !== 1'b1)
                 check(1'b0, "CHOP high with PWRUP low");
             if (testout === 1'b1 && testen === 1'b0 &&
@@ -185,6 +287,17 @@ module logic_tb;
     end
 
     // Stimulus helpers
+    task automatic use_rate(input real mhz);
+        check(pwrup === 1'b0, "oscillator rate changed with PWRUP high");
+        rate = -1;
+        for (int index = 0; index < RATES; index++)
+            if (rate_mhz(index) == mhz) rate = index;
+        check(rate >= 0, $sformatf("no oscillator model at %0.2f MHz", mhz));
+        if (rate < 0) rate = 0;
+        mhz_low  = model_mhz(low_current(rate_mhz(rate)));
+        mhz_high = model_mhz((1.0 + CHOP_SKEW) * low_current(rate_mhz(rate)));
+    endtask
+
     task automatic clk_phase(input real fraction);
         @(posedge clk);
         #(fraction * CLK_PERIOD);
@@ -214,10 +327,11 @@ module logic_tb;
         check(pwrup === 1'b0, {name, ": PWRUP stayed high"});
     endtask
 
-    task automatic check_count(input real window_ns, input int edges, input string name);
+    // The ideal count takes each CHOP state at its own frequency
+    task automatic check_count(input real window_ns, input real high_ns, input int edges, input string name);
         real ideal;
         int  expected;
-        ideal    = osc_mhz * window_ns / 1000.0;
+        ideal    = (mhz_high * high_ns + mhz_low * (window_ns - high_ns)) / 1000.0;
         expected = edges > 4095 ? 4095 : edges;
         check(abs_real(count - ideal) <= 1.0,
               $sformatf("%s: COUNT %0d against %0.2f expected", name, count, ideal));
@@ -228,19 +342,23 @@ module logic_tb;
     endtask
 
     task automatic check_normal_count(input string name);
-        check_count(2.0 * CLK_PERIOD, window_close_mark - window_open_mark, name);
+        check_count(window_close_t - window_open_t, window_close_high - window_open_high,
+                    window_close_mark - window_open_mark, name);
     endtask
 
     task automatic check_gate_count(input string name);
-        check_count(GATE_HIGH, gate_fall_mark - gate_rise_mark, name);
+        check_count(gate_fall_t - gate_rise_t, gate_fall_high - gate_rise_high,
+                    gate_fall_mark - gate_rise_mark, name);
     endtask
 
-    task automatic check_conversion_timing(input string name);
-        check(abs_real(chop_rise_t - pwrup_rise_t - CLK_PERIOD) < 0.01,
+    // A held CLK stretches one step by the hold (0 settling, 1 CHOP high, 2 CHOP low
+    // to PWRUP falling, -1 for none)
+    task automatic check_conversion_timing(input string name, input int held_step, input real held_ns);
+        check(abs_real(chop_rise_t - pwrup_rise_t - CLK_PERIOD - (held_step == 0 ? held_ns : 0.0)) < 0.01,
               {name, ": settling period is not one CLK period"});
-        check(abs_real(chop_fall_t - chop_rise_t - CLK_PERIOD) < 0.01,
+        check(abs_real(chop_fall_t - chop_rise_t - CLK_PERIOD - (held_step == 1 ? held_ns : 0.0)) < 0.01,
               {name, ": CHOP high for other than one CLK period"});
-        check(abs_real(pwrup_fall_t - chop_fall_t - 1.5 * CLK_PERIOD) < 0.01,
+        check(abs_real(pwrup_fall_t - chop_fall_t - 1.5 * CLK_PERIOD - (held_step == 2 ? held_ns : 0.0)) < 0.01,
               {name, ": PWRUP not held half a period after the window"});
         check(abs_real(done_rise_t - pwrup_fall_t) < 0.01,
               {name, ": DONE did not rise as PWRUP fell"});
@@ -258,11 +376,11 @@ module logic_tb;
         check(done_rises - dones == 1, {name, ": DONE rose more than once"});
         check(pwrup === 1'b0 && chop === 1'b0 && testout === 1'b0, {name, ": analog not idle after DONE"});
         check_normal_count(name);
-        check_conversion_timing(name);
+        check_conversion_timing(name, -1, 0.0);
     endtask
 
     task automatic conversion_at(input real mhz);
-        osc_mhz = mhz;
+        use_rate(mhz);
         conversion(random_fraction(), $sformatf("conversion at %0.2f MHz", mhz));
         #(2.0 * CLK_PERIOD);
         check(done === 1'b1 && pwrup === 1'b0, "DONE not held after a conversion");
@@ -291,6 +409,49 @@ module logic_tb;
         check_normal_count(name);
         #(3.0 * CLK_PERIOD);
         check(pwrup_rises - rises == expected && done === 1'b1, {name, ": extra conversion"});
+    endtask
+
+    // A conversion with CLK held for HOLD_PERIODS after a given half-period edge from
+    // PWRUP rising (0 is that edge, 2 opens the window, 4 drops CHOP, 6 closes the
+    // window). The FSM must freeze with the analog part on and finish once CLK resumes.
+    task automatic stopped_clk(input int stop_edge, input bit start_in_hold, input string name);
+        int   rises, dones, falls, edges;
+        real  stop_t, last_edge;
+        logic level;
+        rises = pwrup_rises;
+        dones = done_rises;
+        clk_phase(random_fraction());
+        last_edge = $realtime;
+        pulse_start(START_WIDTH);
+        @(posedge pwrup);
+        repeat (stop_edge) @(clk);
+
+        level    = clk;
+        stop_t   = $realtime;
+        falls    = pwrup_falls;
+        edges    = osc_edges;
+        clk_held = 1'b1;
+        #(CLK_PERIOD);
+        if (start_in_hold) begin
+            last_edge = $realtime;
+            pulse_start(START_WIDTH);
+        end
+        #((HOLD_PERIODS - 0.75) * CLK_PERIOD - (start_in_hold ? START_WIDTH : 0.0));
+        check(clk === level && pwrup === 1'b1 && pwrup_falls == falls && done_rises == dones &&
+              chop_change_t <= stop_t,
+              {name, ": outputs moved while CLK was held"});
+        check(osc_edges - edges > 0, {name, ": OSC stopped while CLK was held"});
+        clk_held = 1'b0;
+
+        wait_done(10.0 * CLK_PERIOD, name);
+        check(pwrup_rises - rises == 1, $sformatf("%s: %0d conversions", name, pwrup_rises - rises));
+        check(done_rises - dones == 1, {name, ": DONE rose more than once"});
+        check(window_first_t > last_edge, {name, ": result counted before the last START edge"});
+        check_normal_count(name);
+        check_conversion_timing(name, stop_edge / 2 > 2 ? 2 : stop_edge / 2, HOLD_PERIODS * CLK_PERIOD);
+        #(3.0 * CLK_PERIOD);
+        check(pwrup_rises - rises == 1 && done_rises - dones == 1 && done === 1'b1 && pwrup === 1'b0,
+              {name, ": extra conversion"});
     endtask
 
     task automatic enter_test(input string name);
@@ -326,7 +487,7 @@ module logic_tb;
 
     // Test mode with consecutive 10 us GATE pulses at the minimum low time
     task automatic gate_series(input real mhz, input int windows, input string name);
-        osc_mhz = mhz;
+        use_rate(mhz);
         clk_phase(random_fraction());
         enter_test(name);
         for (int index = 0; index < windows; index++) begin
@@ -347,6 +508,10 @@ module logic_tb;
         // Reset
         // The flip-flops clear on the falling edge of RESETN, so it starts high.
         #1 resetn = 1'b0;
+        #0.01;
+        check(pwrup === 1'b0 && done === 1'b0 && chop === 1'b0 && testout === 1'b0 && count === 12'd0,
+              "outputs not cleared at once by the first reset");
+        x_watch = 1'b1;
         #(3.3 * CLK_PERIOD);
         check(pwrup === 1'b0 && done === 1'b0 && chop === 1'b0 && testout === 1'b0 && count === 12'd0,
               "outputs not cleared in reset");
@@ -355,7 +520,6 @@ module logic_tb;
         start = 1'b0;
         #(random_fraction() * CLK_PERIOD);
         resetn = 1'b1;
-        x_watch = 1'b1;
         #(5.0 * CLK_PERIOD);
         check(pwrup_rises == 0 && done === 1'b0, "a START edge in reset started a conversion");
 
@@ -365,7 +529,7 @@ module logic_tb;
         conversion_at(3.47);
         conversion_at(5.0);
         conversion_at(2.5);
-        osc_mhz = OSC_MHZ;
+        use_rate(OSC_MHZ);
 
         // Short START pulses at many CLK phases
         for (int index = 0; index < 24; index++)
@@ -410,6 +574,14 @@ module logic_tb;
         check(pwrup_rises - rises == 2 && done_rises - dones == 2, "START after DONE: not two conversions");
         check_normal_count("START after DONE");
 
+        // CLK held in a conversion
+        stopped_clk(0, 1'b1, "CLK held high as PWRUP rises");
+        stopped_clk(1, 1'b1, "CLK held low while the request clears");
+        stopped_clk(3, 1'b0, "CLK held low with CHOP high");
+        stopped_clk(4, 1'b0, "CLK held high as CHOP falls");
+        stopped_clk(5, 1'b0, "CLK held low before the window closes");
+        stopped_clk(6, 1'b0, "CLK held high before DONE");
+
         // RESETN in a conversion
         clk_phase(random_fraction());
         pulse_start(START_WIDTH);
@@ -430,7 +602,7 @@ module logic_tb;
         gate_series(OSC_MHZ, 6, "test mode");
         gate_series(2.08, 6, "test mode at 2.08 MHz");
         gate_series(5.0, 6, "test mode at 5 MHz");
-        osc_mhz = OSC_MHZ;
+        use_rate(OSC_MHZ);
         conversion(random_fraction(), "conversion after test mode");
 
         // GATE already high when TESTEN rises

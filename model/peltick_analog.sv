@@ -3,20 +3,20 @@
 // Real-number model of peltick_analog. The PTAT current of the present CHOP state charges
 // C_EFF from zero until the ramp passes V_CTAT plus the comparator offset, so one period is
 // C_EFF (V_CTAT + V_OFFSET) / I_PTAT + T_COMP + T_RESET. The constants come from the model
-// bench (benches/model.py) at one corner, and the defaults are its typical figures.
+// bench (benches/model.py) at one corner, and the defaults are its figures at tt.
 module peltick_analog #(
     // bandgap, one value a CHOP state
-    parameter real I_PTAT_LOW  = 1.573e-6,   // A, into VC at mid-ramp
-    parameter real I_PTAT_HIGH = 1.573e-6,
-    parameter real V_CTAT_LOW  = 0.6600,     // V, comparator input
-    parameter real V_CTAT_HIGH = 0.6600,
+    parameter real I_PTAT_LOW  = 1.579e-6,   // A, into VC at mid-ramp
+    parameter real I_PTAT_HIGH = 1.581e-6,
+    parameter real V_CTAT_LOW  = 0.6918,     // V, comparator input
+    parameter real V_CTAT_HIGH = 0.6918,
 
     // ramp and comparator
-    parameter real C_EFF    = 0.790e-12,     // F, I_PTAT over the ramp slope at mid-ramp
+    parameter real C_EFF    = 0.8025e-12,    // F, I_PTAT over the ramp slope at mid-ramp
     parameter real V_OFFSET = 0.0,           // V, comparator offset not held in T_COMP
-    parameter real T_COMP   = 3.4e-9,        // s, VC crossing V_CTAT to TRIP at mid-supply
-    parameter real T_RESET  = 2.6e-9,        // s, TRIP to the ramp's restart
-    parameter real T_START  = 1.5e-6,        // s, PWRUP to the first ramp
+    parameter real T_COMP   = 3.32e-9,       // s, VC crossing V_CTAT to TRIP at mid-supply
+    parameter real T_RESET  = 9.16e-9,       // s, TRIP to the ramp's restart
+    parameter real T_START  = 0.09e-6,       // s, PWRUP to the first ramp
 
     // supply range the constants hold for
     parameter real VDD_MIN = 1.7,

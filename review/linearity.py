@@ -68,7 +68,7 @@ def main():
     # tester's trim: GATE windows over both CHOP states at 27 C and 1.8 V
     trim_constants = parameters_from(points["trim"])
     windows = run_model(folder / "icarus", trim_constants, windows=TESTER_WINDOWS, gate_ns=GATE_NS, name="tester")
-    if sorted(chop for _, chop in windows) != [0, 1] * (TESTER_WINDOWS // 2):
+    if sorted(chop for _, chop in windows) != sorted([0, 1] * (TESTER_WINDOWS // 2)):
         raise MeasureError(f"the tester's windows did not cover both CHOP states evenly: {windows}")
     tester_hz = np.mean([count for count, _ in windows]) / (GATE_NS * 1e-9)
     settled_hz = (model_hz(trim_constants, 0) + model_hz(trim_constants, 1)) / 2

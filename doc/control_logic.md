@@ -75,6 +75,18 @@ TESTEN rising during a conversion aborts it without DONE. If the window was open
 
 TESTEN falling closes any open window without loading COUNT, so a GATE cut short gives no result and DONE stays low. PWRUP is held until the OSC domain reports that the window is closed and the divider is clear, which takes up to 6 CLK periods.
 
+## Stopped CLK
+
+The FSM has no timeout, so a CLK that stops during a conversion freezes it where it is, with PWRUP high and the oscillator running. When CLK resumes, the conversion carries on from the same step and DONE rises once, as PWRUP falls. COUNT is still the number of OSC edges between the CLK edges that open and close the window.
+
+| CLK stopped in | effect |
+|---|---|
+| settling period | the window opens later |
+| count window | the window and the CHOP state in it last longer, and COUNT grows with them |
+| half period before DONE | DONE rises later, COUNT is already loaded |
+
+A stop inside the window gives a COUNT that is no longer f_osc x 2T and that weights one chopper state more than the other (about 458 counts instead of 183 for a 3 period stop at 3 MHz). A reading is therefore only valid if CLK runs through the window.
+
 ## Reset
 
 RESETN low clears every flip-flop at once. PWRUP, CHOP, DONE and TESTOUT go low and COUNT goes to zero, and START edges are ignored. Each clock domain leaves reset through its own two-stage synchroniser, so the FSM resumes on the second CLK edge after RESETN rises and the OSC domain on its second OSC edge. The flip-flops clear on the falling edge of RESETN in simulation, so a testbench must drive RESETN high before it pulls it low.
@@ -92,6 +104,19 @@ RESETN low clears every flip-flop at once. PWRUP, CHOP, DONE and TESTOUT go low 
 
 ## Verification
 
-benches/logic_tb.sv is a self-checking Icarus testbench, run by benches/logic.sh, which prints `failures = N`. Its oscillator model runs only while PWRUP is high, starts after a random delay and can be set between 2.08 and 5 MHz. It checks every COUNT against f_osc times the window, against the edges that the synchronised window saw, and against the OSC edges between the window ends. It covers 1 us START pulses at many CLK phases, START held high, START at each point of a conversion, RESETN during a conversion and in test mode, consecutive GATE windows at the minimum low time at 2.08, 3 and 5 MHz, saturation, GATE high before arming, TESTEN falling inside a GATE and TESTEN rising inside a conversion. Any unknown output after reset is released counts as a failure.
+benches/logic_tb.sv is a self-checking Icarus testbench around the real-number model of peltick_analog (model/peltick_analog.sv), which drives OSC. benches/logic.sh runs it twice and prints the sum of the failures as `failures = N`. The whole bench takes about 6 s.
+
+The bench holds a bank of model instances at 2.08, 2.5, 3, 3.47 and 5 MHz (CHOP low), with eight start delays for each rate that step through one OSC period. Every conversion takes a random one of them, so OSC starts at a random phase of CLK. CHOP high runs the PTAT current 1% above CHOP low in the first run and 1% below it in the second, which also has its own seed and start delays.
+
+| run | seed | CHOP-high current | start delays |
+|---|---|---|---|
+| chop_fast | 24601 | +1% | 1.5 us + k/8 OSC periods |
+| chop_slow | 8191 | -1% | 1.5 us + (k + 0.5)/8 OSC periods |
+
+Each COUNT is checked against the expected count, which is the CHOP-high time of the window at the CHOP-high frequency plus the rest at the CHOP-low frequency, within one count. It must also equal the edges that the synchronised window saw and the OSC edges between the window ends. The bench covers 1 us START pulses at many CLK phases, START held high, START at each point of a conversion, RESETN during a conversion and in test mode, consecutive GATE windows at the minimum low time at 2.08, 3 and 5 MHz, saturation, GATE high before arming, TESTEN falling inside a GATE and TESTEN rising inside a conversion. CLK is also held for 3 periods at six points of a conversion (high as PWRUP rises, low while the request clears, low with CHOP high, high as CHOP falls, low before the window closes and high before DONE), with a START edge inside the first two stops.
+
+Any unknown output counts as a failure from the first reset onward, in reset as well. The outputs are checked on every change and sampled every 50 ns.
+
+Both ends of a window pass the same synchroniser depth, so a shorter synchroniser leaves every count right in a zero-delay simulation. The bench therefore checks the counter enable as well. It may change only on an OSC edge, and no sooner than the second OSC edge after the window, the GATE arm or GATE changed. The planted fault tests/faults/window_synchroniser_first_stage.patch takes the enable from the first stage of the window synchroniser, and only this check catches it.
 
 benches/ctrl_cosim.spice puts the same RTL into ngspice through d_cosim for the transistor benches. Its inputs pass adc bridges with the threshold at 0.9 V, and PWRUP and CHOP reach the analog part through sky130_fd_sc_hd__buf_2 cells powered from VDDL.
