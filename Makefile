@@ -8,7 +8,7 @@ VVP := build/rtl/peltick_ctrl.vvp
 GDS := build/gds/peltick_bgr.gds
 SIM := build/sim/peltick_bgr.spice
 
-.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms records plots clean
+.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms records plots flow clean
 
 all: rtl layout
 
@@ -76,6 +76,10 @@ period-terms: rtl layout
 		echo "== $$corner"; \
 		$(PYTHON) review/period_terms.py build/period_terms/spec/period_terms/$$corner 1.8 || exit 1; \
 	done
+
+# the logic through the stock OpenROAD flow, with its results in build/flow
+flow:
+	bash flow/peltick_ctrl.sh build/flow
 
 # the model's reading error in 1 C steps at each corner, and the tester's trim, outside CI
 records: rtl layout

@@ -17,13 +17,13 @@ module logic_tb;
     localparam real RUN_LIMIT    = 60.0e6;
     localparam int  HOLD_PERIODS = 3;
 
-    // Oscillator model constants
-    localparam real C_EFF    = 0.790e-12;
-    localparam real V_CTAT   = 0.6600;
-    localparam real V_OFFSET = 0.0;
-    localparam real T_COMP   = 3.4e-9;
-    localparam real T_RESET  = 2.6e-9;
-    localparam real T_START  = 1.5e-6;
+    // Oscillator model constants, the model bench's at tt
+    localparam real C_EFF    = 0.8025e-12;
+    localparam real V_CTAT   = 0.6918;
+    localparam real V_OFFSET = 2.5e-3;
+    localparam real T_COMP   = 3.32e-9;
+    localparam real T_RESET  = 9.16e-9;
+    localparam real T_START  = 0.09e-6;
     localparam int  RATES    = 5;
     localparam int  PHASES   = 8;
 

@@ -8,7 +8,7 @@ module model_tb;
     parameter real V_CTAT_LOW  = 0.6918;
     parameter real V_CTAT_HIGH = 0.6918;
     parameter real C_EFF       = 0.8025e-12;
-    parameter real V_OFFSET    = 0.0;
+    parameter real V_OFFSET    = 2.5e-3;
     parameter real T_COMP      = 3.32e-9;
     parameter real T_RESET     = 9.16e-9;
     parameter real T_START     = 0.09e-6;

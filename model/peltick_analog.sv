@@ -1,7 +1,7 @@
 `timescale 1ns/1fs
 
 // Real-number model of peltick_analog. The PTAT current of the present CHOP state charges
-// C_EFF from zero until the ramp passes V_CTAT plus the comparator offset, so one period is
+// C_EFF from zero until the ramp passes V_CTAT plus the offset of its threshold, so one period is
 // C_EFF (V_CTAT + V_OFFSET) / I_PTAT + T_COMP + T_RESET. The constants come from the model
 // bench (benches/model.py) at one corner, and the defaults are its figures at tt.
 module peltick_analog #(
@@ -13,7 +13,7 @@ module peltick_analog #(
 
     // ramp and comparator
     parameter real C_EFF    = 0.8025e-12,    // F, I_PTAT over the ramp slope at mid-ramp
-    parameter real V_OFFSET = 0.0,           // V, comparator offset not held in T_COMP
+    parameter real V_OFFSET = 2.5e-3,        // V, V_CTAT's kickback ripple where the ramp meets it
     parameter real T_COMP   = 3.32e-9,       // s, VC crossing V_CTAT to TRIP at mid-supply
     parameter real T_RESET  = 9.16e-9,       // s, TRIP to the ramp's restart
     parameter real T_START  = 0.09e-6,       // s, PWRUP to the first ramp
@@ -83,6 +83,11 @@ module peltick_analog #(
             osc = 1'b0;
         end
     endtask
+
+    initial
+        if (!(I_PTAT_LOW > 0.0 && I_PTAT_HIGH > 0.0 && V_CTAT_LOW > 0.0 && V_CTAT_HIGH > 0.0 && C_EFF > 0.0 &&
+              T_COMP >= 0.0 && T_RESET > 0.0 && T_START >= 0.0))
+            $fatal(1, "peltick_analog model: a current, voltage or capacitance is not positive, or a time is negative");
 
     // Power-down stops the oscillator at once, with OSC low and C_T empty.
     always begin

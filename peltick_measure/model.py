@@ -14,16 +14,12 @@ PARAMETERS = ("I_PTAT_LOW", "I_PTAT_HIGH", "V_CTAT_LOW", "V_CTAT_HIGH", "C_EFF",
               "T_COMP", "T_RESET", "T_START")
 
 
-def parameters_from(point, v_offset=0.0):
-    """Model constants from one BlockPoint. C_eff, delay and reset are the means of both states.
-
-    V_OFFSET stays zero by default because the measured delay starts where VC crosses V_CTAT,
-    so it already holds the comparator's offset at the oscillator's own slope.
-    """
+def parameters_from(point):
+    """Model constants from one BlockPoint. C_eff, the offset, delay and reset are the means of both states."""
     low, high = point.low, point.high
     return {"I_PTAT_LOW": low.i_ptat, "I_PTAT_HIGH": high.i_ptat,
             "V_CTAT_LOW": low.v_ctat, "V_CTAT_HIGH": high.v_ctat,
-            "C_EFF": (low.c_eff + high.c_eff) / 2, "V_OFFSET": v_offset,
+            "C_EFF": (low.c_eff + high.c_eff) / 2, "V_OFFSET": (low.v_offset + high.v_offset) / 2,
             "T_COMP": (low.t_comp + high.t_comp) / 2, "T_RESET": (low.t_reset + high.t_reset) / 2,
             "T_START": point.t_start()}
 

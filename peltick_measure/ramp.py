@@ -15,28 +15,32 @@ class RampTerms:
 
     i_ptat: float
     v_ctat: float
+    v_offset: float
     c_eff: float
     t_comp: float
     t_reset: float
     period: float
     periods: int
 
-    def model_period(self, v_offset=0.0):
+    def model_period(self):
         """The model's period: ramp from an empty C_T to the threshold, then delay and reset."""
-        return self.c_eff * (self.v_ctat + v_offset) / self.i_ptat + self.t_comp + self.t_reset
+        return self.c_eff * (self.v_ctat + self.v_offset) / self.i_ptat + self.t_comp + self.t_reset
 
 
 def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
-    """Ramp current, CTAT voltage, effective capacitance, comparator delay and reset interval.
+    """Ramp current, CTAT voltage and its offset, effective capacitance, comparator delay and reset interval.
 
     Each period runs from one TRIP rise to the next. Its ramp current is read where VC passes
     half of V_CTAT, and the slope there is taken between 40% and 60% of V_CTAT, so
-    C_eff = I_PTAT / slope. The comparator delay runs from VC crossing V_CTAT to TRIP at
-    mid-supply. The reset interval runs from TRIP to the ramp's restart from an empty C_T. The
-    reset switch's charge kicks VC below ground as it opens, so where VC dips below zero the
-    restart is where it climbs back through zero. Where VC stays above zero the switch has left
-    charge behind, which the model knows nothing of: the restart is then where VC leaves its
-    lowest value by step, less the time the slope takes to climb step.
+    C_eff = I_PTAT / slope. V_CTAT is the mean over the window, and the offset is how far
+    above it V_CTAT stands where the ramp crosses it, because the comparator's kickback
+    ripples the filtered line. The comparator delay runs from VC crossing V_CTAT to TRIP at
+    mid-supply. The reset interval runs from TRIP to the ramp's restart from an empty C_T.
+    Where VC dips below zero (the reset switch's charge kicks it down as it opens) C_T was
+    emptied, and the restart is where the mid-ramp line crosses zero, so the climb back and
+    the mirror's slow first nanoseconds count as reset. Where VC stays above zero the switch
+    has left charge behind, which the model knows nothing of: the restart is then where VC
+    leaves its lowest value by step, less the time the slope takes to climb step.
     """
     time, vc = signals._arrays(time, vc)
     for name, signal in (("vctat", vctat), ("trip", trip), ("current", current)):
@@ -55,7 +59,7 @@ def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
     if not 0 < v_ctat < supply:
         raise MeasureError(f"V_CTAT of {v_ctat:g} V is outside the supply")
 
-    currents, capacitances, delays, resets = [], [], [], []
+    currents, capacitances, delays, resets, offsets = [], [], [], [], []
     for begin, end in zip(trips[:-1], trips[1:]):
         inside = (time >= begin) & (time <= end)
         if np.count_nonzero(inside) < 4:
@@ -78,21 +82,20 @@ def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
             raise MeasureError(f"the ramp current at {mid:g} s is {current_mid:g} A, not positive")
 
         if low_value < 0:
-            leave = signals.crossings(time, vc, 0.0, rising=True)
-            shift = 0.0
+            restart = mid - 0.5 * v_ctat / slope
         else:
             leave = signals.crossings(time, vc, low_value + step, rising=True)
-            shift = step / slope
-        leave = leave[(leave >= low_time) & (leave <= mid)]
-        if not len(leave):
-            raise MeasureError(f"VC never leaves its lowest value in the period at {begin:g} s")
-        restart = float(leave[-1]) - shift
+            leave = leave[(leave >= low_time) & (leave <= mid)]
+            if not len(leave):
+                raise MeasureError(f"VC never leaves its lowest value in the period at {begin:g} s")
+            restart = float(leave[-1]) - step / slope
 
         above = signals.crossings(time, vc - vctat, 0.0, rising=True)
         above = above[(above > mid) & (above < end)]
         if not len(above):
             raise MeasureError(f"VC never crosses V_CTAT in the period at {begin:g} s")
 
+        offsets.append(signals.value_at(time, vctat, float(above[0])) - v_ctat)
         currents.append(current_mid)
         capacitances.append(current_mid / slope)
         delays.append(end - float(above[0]))
@@ -100,7 +103,8 @@ def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
 
     if min(delays) <= 0 or min(resets) <= 0:
         raise MeasureError("a comparator delay or reset interval is not positive")
-    return RampTerms(i_ptat=float(np.mean(currents)), v_ctat=v_ctat, c_eff=float(np.mean(capacitances)),
+    return RampTerms(i_ptat=float(np.mean(currents)), v_ctat=v_ctat, v_offset=float(np.mean(offsets)),
+                     c_eff=float(np.mean(capacitances)),
                      t_comp=float(np.mean(delays)), t_reset=float(np.mean(resets)),
                      period=float((trips[-1] - trips[0]) / (len(trips) - 1)), periods=len(trips) - 1)
 

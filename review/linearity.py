@@ -3,8 +3,8 @@
 
 The leaves are simulated at a few temperatures and each model constant is fitted as a cubic in
 temperature. The tester's trim is taken the datasheet's way, from test-mode GATE windows at
-27 C and 1.8 V, and every reading is one conversion's COUNT (or the mean of four) read back
-through the typical curve.
+27 C and 1.8 V, and every reading is one conversion's COUNT read back through the typical
+curve.
 """
 
 import csv
@@ -27,8 +27,6 @@ from peltick_measure.sweep import Run
 NODES = (-40, -15, 10, 27, 50, 75, 100, 125)
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TESTER_WINDOWS, GATE_NS = 4, 500e3
-READINGS = 4
-READING_PHASE_SEED = 2718
 
 
 def setting(name):
@@ -40,7 +38,7 @@ def setting(name):
 
 def fitted(points, temps):
     """Each model constant as a cubic in temperature."""
-    table = {key: np.array([points[temp][key] for temp in temps]) for key in PARAMETERS}
+    table = {key: np.array([points[temp][key] for temp in temps]) for key in PARAMETERS if key != "T_START"}
     return {key: polynomial.polyfit(temps, values, 3) for key, values in table.items()}
 
 
@@ -75,40 +73,36 @@ def main():
     gain = tester_hz / curve.reference_hz
     tester_trim_c = curve.temperature_of(settled_hz, gain, math.inf) - TRIM_TEMP
 
-    # readings at every degree
-    generator = np.random.default_rng(READING_PHASE_SEED)
+    # one conversion at every degree
+    # A conversion starts the oscillator from PWRUP one CLK period before the window, so its
+    # phase is set by the start-up and not random, and a reading carries up to one whole count.
+    start = float(np.median([constants[temp]["T_START"] for temp in NODES]))
     rows = []
     for temp in range(-40, 126):
         constants_t = at(fits, temp)
-        period = 2 / (model_hz(constants_t, 0) + model_hz(constants_t, 1))
+        constants_t["T_START"] = start
         settled = (model_hz(constants_t, 0) + model_hz(constants_t, 1)) / 2
-        counts = []
-        for reading in range(READINGS):
-            constants_t["T_START"] = at(fits, temp)["T_START"] + generator.uniform(0, period)
-            counts.append(run_model(folder / "icarus", constants_t, name="reading"))
-        single = curve.temperature_of(counts[0] * CLK_HZ / 2, gain, 20.0) - temp
-        mean = curve.temperature_of(np.mean(counts) * CLK_HZ / 2, gain, 20.0) - temp
+        count = run_model(folder / "icarus", constants_t, name="reading")
+        reading = curve.temperature_of(count * CLK_HZ / 2, gain, 20.0) - temp
         exact = curve.temperature_of(settled, gain, 20.0) - temp
-        step = curve.temperature_of((counts[0] + 1) * CLK_HZ / 2, gain, math.inf) - curve.temperature_of(
-            counts[0] * CLK_HZ / 2, gain, math.inf)
-        rows.append((temp, counts[0], float(np.mean(counts)), settled * 2 / CLK_HZ, exact, single, mean, step))
+        step = curve.temperature_of((count + 1) * CLK_HZ / 2, gain, math.inf) - curve.temperature_of(
+            count * CLK_HZ / 2, gain, math.inf)
+        rows.append((temp, count, settled * 2 / CLK_HZ, exact, reading, step))
 
     with open(folder / "linearity.csv", "w", newline="") as stream:
         table = csv.writer(stream, lineterminator="\n")
-        table.writerow(["temp_c", "count", "mean_count", "settled_count", "settled_error_c", "reading_error_c",
-                        "mean_error_c", "c_per_count"])
+        table.writerow(["temp_c", "count", "settled_count", "settled_error_c", "reading_error_c", "c_per_count"])
         table.writerows(rows)
 
-    print(f"reading_error_c = {max(abs(row[5]) for row in rows):.3f}")
-    print(f"mean_of_{READINGS}_error_c = {max(abs(row[6]) for row in rows):.3f}")
-    print(f"settled_error_c = {max(abs(row[4]) for row in rows):.3f}")
+    print(f"reading_error_c = {max(abs(row[4]) for row in rows):.3f}")
+    print(f"settled_error_c = {max(abs(row[3]) for row in rows):.3f}")
     print(f"tester_trim_c = {tester_trim_c:.4f}")
-    print(f"tester_counts = {' '.join(str(count) for count, _ in windows)}")
+    print(f"tester_mean_count = {np.mean([count for count, _ in windows]):.2f}")
     print(f"model_node_error_pct = {100 * node_error:.3f}")
     print(f"count_m40c = {rows[0][1]}")
     print(f"count_125c = {rows[-1][1]}")
-    print(f"c_per_count_m40c = {rows[0][7]:.3f}")
-    print(f"c_per_count_125c = {rows[-1][7]:.3f}")
+    print(f"c_per_count_m40c = {rows[0][5]:.3f}")
+    print(f"c_per_count_125c = {rows[-1][5]:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -43,11 +43,19 @@ def test_terms_of_a_known_ramp():
     assert terms.periods == 4
     assert terms.i_ptat == pytest.approx(CURRENT, rel=1e-6)
     assert terms.v_ctat == pytest.approx(VCTAT, rel=1e-6)
+    assert terms.v_offset == pytest.approx(0.0, abs=1e-9)
     assert terms.c_eff == pytest.approx(CAP, rel=1e-3)
     assert terms.t_comp == pytest.approx(DELAY, abs=0.05e-9)
     assert terms.t_reset == pytest.approx(RESET, abs=0.05e-9)
     assert terms.period == pytest.approx(period, rel=1e-4)
     assert terms.model_period() == pytest.approx(period, rel=1e-3)
+
+
+def test_ripple_on_ctat_at_the_crossing_is_the_offset():
+    time, vc, vctat, trip, current, period = oscillator()
+    bump = np.where((vc > VCTAT - 0.02) & (vc < VCTAT + 0.05) & (trip == 0), 0.004, 0.0)
+    terms = ramp_terms(time, vc, vctat + bump, trip, current, VDD, 0.0, time[-1])
+    assert terms.v_offset == pytest.approx(0.004 - float(np.mean(bump)), abs=2e-4)
 
 
 def test_delay_and_reset_are_not_swapped():
