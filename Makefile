@@ -45,10 +45,19 @@ pytest: deps
 logic:
 	bash benches/logic.sh
 
+# Every configuration runs at once, each into its own log, which is printed whole when it ends.
 signoff: deps rtl layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; \
+	wait; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 test: rtl pytest signoff

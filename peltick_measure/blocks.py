@@ -43,7 +43,7 @@ def measure(record, run, timing):
     if len(rises) != 1 or abs(rises[0] - timing.toggle(run.temp)) > 50e-9:
         raise MeasureError(f"{record.path.name}: CHOP must rise once, at {timing.toggle(run.temp):.4g} s")
     toggle = float(rises[0])
-    windows = ((timing.settle_start, toggle), (toggle + timing.settle_toggle, record.end))
+    windows = ((timing.settle_start, toggle - timing.guard), (toggle + timing.settle_toggle, record.end))
 
     terms, freqs = [], []
     for start, end in windows:

@@ -38,22 +38,23 @@ class Timing:
     """How long each CHOP state runs: a settling time, then enough time for periods whole periods.
 
     Each run starts powered down, so its operating point is a real DC solution, and PWRUP rises
-    at powerup. The first state is counted from settle_start, which leaves the specification's
-    5 us of start-up after the edge.
+    at powerup. The first state is counted from settle_start, 3.4 us after the edge against a
+    start-up of 2.1 us at slow; counting from 5.4 us moved no frequency by more than 0.007%.
 
-    The counting time gives periods whole periods down to slowest times the design frequency. A
-    mismatch sample can put one CHOP state far lower, so a state is still measured from as few as
-    least periods (down to about 0.42 times the design frequency) rather than failing the run.
+    The counting time gives periods whole periods down to slowest times the design frequency,
+    and a state counted from fewer than least periods fails the run. The first state stops
+    counting guard before the toggle, because the toggle can move an edge that it meets.
     """
 
     powerup: float = 0.1e-6
-    settle_start: float = 5.5e-6
-    settle_toggle: float = 2e-6
-    periods: int = 4
+    settle_start: float = 3.5e-6
+    settle_toggle: float = 1.5e-6
+    periods: int = 2
     least: int = 2
     slowest: float = 0.7
     step: float = 5e-9
     edge: float = 1e-9
+    guard: float = 20e-9
 
     def counting(self, temp):
         """Whole nanoseconds, so the deck holds the same times that the measurement expects."""
@@ -181,7 +182,7 @@ def measure(record, run, timing):
     if abs(rise - timing.toggle(run.temp)) > 50e-9:
         raise MeasureError(f"{record.path.name}: CHOP rose at {rise:.4g} s, not at {timing.toggle(run.temp):.4g} s")
 
-    windows = [(timing.settle_start, rise), (rise + timing.settle_toggle, record.end + 1e-12)]
+    windows = [(timing.settle_start, rise - timing.guard), (rise + timing.settle_toggle, record.end + 1e-12)]
     try:
         low, high = (signals.frequency(time, osc, level, start, stop, timing.least) for start, stop in windows)
     except MeasureError as error:

@@ -99,12 +99,12 @@ def test_each_chop_state_is_measured_after_settling(tmp_path):
     assert point.offset < 0
 
 
-def test_a_slow_state_is_measured_from_fewer_periods(tmp_path):
+def test_a_state_at_the_slowest_share_is_measured(tmp_path):
     run = Run("at_27c", 27, 1.8)
-    path = write(tmp_path / "slow.dat", oscillator(run, 3e6, 1.8e6))
+    path = write(tmp_path / "slow.dat", oscillator(run, 3e6, 2.5e6))
     point = measure(read_wrdata(path, ["osc", "chop"]), run, TIMING)
-    assert point.high_hz == pytest.approx(1.8e6, rel=1e-6)
-    assert 2 <= point.counted <= 3
+    assert point.high_hz == pytest.approx(2.5e6, rel=1e-6)
+    assert point.counted >= TIMING.least
 
 
 @pytest.mark.parametrize("case", ["short", "no toggle", "late toggle", "slow", "two toggles"])

@@ -73,3 +73,6 @@ The first model bench at tt gave a model count of 171 against 167.15 from the tr
 
 ## Transient steps of 1 and 2 ns
 The conversion, test-mode and oscillator decks ran with a 1 ns maximum step and the tempco and model sweeps with 2 ns, so the 124 us of power-down before a conversion alone cost 124,000 steps. The CI run of 12d5006 took 51 min 44 s against the 30 minute aim. Fix: 5 ns maximum steps, with ngspice's truncation error still setting the steps at the edges. The oscillator bench at tt moved from 2.73834 to 2.73870 MHz (0.013%, about 0.03 C) and took 35 instead of 77 s; a conversion at tt took 419 instead of 808 s, a tempco point at tt 261 instead of 369 s, and start-up at slow stayed at 2.07 us. The comparator bench keeps its 0.2 ns step, because at 0.5 ns its delay at slow read 4.215 against 4.234 ns. The typical curve was made again at the new step.
+
+## Tempco points still too long
+With 5 ns steps a tempco point still took 240 s of CPU at tt, and the 33 points alone would fill 17 minutes of the 8 cores. Each temperature settled for 5.4 us after PWRUP and 2 us after the CHOP toggle, and counted four periods in each state. Counting two periods from 3.4 us after PWRUP and 1.5 us after the toggle cut a point to 180 s at tt and 138 s at slow. Against the longer timing, at tt and slow, no frequency moved by more than 0.007% and no error after trim by more than 0.014 C (`signoff sim ... tempco` on copies of 23994d5). The typical curve was made again with the same timing.
