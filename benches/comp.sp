@@ -2,8 +2,8 @@ peltick comparator delay in the running oscillator
 .include $ROOT/ip/peltick_analog.spice
 
 .param vdd=1.8
-.param tsettle=6u
-.param tstop=10u
+.param tsettle=4u
+.param tstop=8u
 .csparam settle={tsettle}
 
 * supplies

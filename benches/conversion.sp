@@ -7,6 +7,6 @@ vstart start 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
 vtest testen 0 0
 vgate gate 0 0
 
-.tran 5n 236u
+.tran 10n 236u
 .include $ROOT/benches/macro.spice
 .end

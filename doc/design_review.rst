@@ -48,7 +48,8 @@ has none) and the bench or run that covers it. The figures of the runs are in
        interval, so it reads 5 to 10% high.
      - The model takes the effective ramp capacitance and the reset interval from the same
        corner's runs.
-     - model_agreement, not built yet and on the pending list.
+     - model_agreement at every corner, through the model bench (benches/model.py); pytest
+       cases with a synthetic ramp of known slope, delay and reset width.
    * - R5
      - major
      - At fast, 1.9 V, 125 C minimum inverters in the delay chain, OSC buffer and local
@@ -62,15 +63,15 @@ has none) and the bench or run that covers it. The figures of the runs are in
        1.3 C at 105 C).
      - The typical curve is a polynomial of ln f fitted to fifteen typical temperatures,
        none of which is a tempco temperature except 27 C.
-     - tempco at tt prints the fit residual; the fine model sweep comes with the model.
+     - tempco at tt prints the fit residual; ``make records`` reads the model in 1 C steps.
    * - R7
      - major
      - At slow and -40 C one count is 1.6 C, which the trim_error row (from settled
        frequency) cannot see.
      - The analog error budget is held to 3.5 C. S1 below changes how the reading is
        averaged.
-     - conversion at slow; a model figure for reading error with quantization comes with
-       the model.
+     - conversion at slow; ``make records`` gives the reading error with COUNT quantisation
+       at every degree and corner.
    * - R8
      - major
      - CHOP toggled on every clock edge inside a test-mode GATE, so a window saw one state
@@ -111,10 +112,11 @@ has none) and the bench or run that covers it. The figures of the runs are in
        so every conversion sees the same phase and averaging does not dither the last
        count. With one count of trim error at 27 C and one in the reading, the total can
        pass 5 C.
-     - Not built yet. The trim procedure will read test-mode GATE windows of about
-       0.5 ms, an even number of them so both chopper states are averaged, and the
-       budget will carry one full count a reading. The datasheet is on the pending list.
-     - datasheet and model (pending).
+     - The tester's trim reads four test-mode GATE windows of 0.5 ms, two in each chopper
+       state, and the budget carries one full count a reading. The datasheet gives the
+       procedure.
+     - ``make records`` runs the tester's windows through the model with the RTL at each
+       corner and reads every degree from one conversion.
    * - S2
      - major
      - The tempco bench took its trim from a 27 C run at the corner's own supply, so a

@@ -41,8 +41,9 @@ class Timing:
     at powerup. The first state is counted from settle_start, 3.4 us after the edge against a
     start-up of 2.1 us at slow; counting from 5.4 us moved no frequency by more than 0.007%.
 
-    The counting time gives periods whole periods down to slowest times the design frequency,
-    and a state counted from fewer than least periods fails the run. The first state stops
+    The counting time gives periods whole periods down to slowest times the design frequency.
+    A mismatch sample at slow and -40 C can run below that, so a state is still measured from
+    as few as least periods (down to about 0.47 times the design frequency). The first state stops
     counting guard before the toggle, because the toggle can move an edge that it meets.
     """
 
@@ -50,7 +51,7 @@ class Timing:
     settle_start: float = 3.5e-6
     settle_toggle: float = 1.5e-6
     periods: int = 2
-    least: int = 2
+    least: int = 1
     slowest: float = 0.7
     step: float = 5e-9
     edge: float = 1e-9
