@@ -9,6 +9,101 @@ Runs on the "extracted core" simulate peltick_bgr as Magic extracted it from
 peltick_ramp on their schematics. "3f3d865 schematic" is the netlists of that commit with the
 estimated wire loads that the same commit removed.
 
+Model and the routed logic
+--------------------------
+
+The model bench (``benches/model.py``) simulates the three leaves with the ramp current
+probed, both CHOP states, and takes the model's constants from that run: I_PTAT into VC where
+the ramp is half way up, V_CTAT, the ripple that the comparator's kickback leaves on V_CTAT
+where the ramp meets it (the threshold offset), C_eff from the mid-ramp slope, the comparator
+delay, and the reset interval from TRIP to where the mid-ramp line crosses zero. The model then
+runs one conversion with the RTL in Icarus, and its COUNT is held against the transistors'
+frequency in each CHOP state times one CLK period each. Figures from the CI run of 74b57c8 (``bash .ci/run`` on a clean clone, empty HOME):
+
+======  ==========  ===========  ========  ========  ==========  ==========  =====  =================
+corner  I_PTAT      V_CTAT       offset    C_eff     delay       reset       COUNT  transistors' COUNT
+======  ==========  ===========  ========  ========  ==========  ==========  =====  =================
+tt      1.578 uA    0.6918 V     2.56 mV   801.9 fF  3.33 ns     8.83 ns     167    167.16 (0.094%)
+slow    1.133 uA    0.8099 V     1.07 mV   919.6 fF  4.15 ns     7.44 ns     91     90.94 (0.063%)
+fast    2.319 uA    0.5079 V     5.47 mV   708.3 fF  2.88 ns     8.16 ns     363    363.22 (0.061%)
+======  ==========  ===========  ========  ========  ==========  ==========  =====  =================
+
+I_PTAT and V_CTAT are the CHOP-low values. The model's frequency in each CHOP state is within
+0.17% of the transistors' at every corner.
+
+Before the threshold offset was in the model it read 0.4 to 1.2% fast (the kickback lifts
+V_CTAT by 1 to 5.5 mV just as the ramp arrives), and before the reset interval ran to the
+mid-ramp line it read 2.3% fast (design failures). The planted fault reset_switch (a 2 um reset
+switch) gave 25.6% at tt in a ``signoff sim`` of the bench.
+
+The flow script takes peltick_ctrl through the stock OpenROAD flow on sky130hd with the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate. In the same CI run its worst setup slack
+was 77.14 ns (slow; 79.15 ns fast), its worst hold slack 0.109 ns (fast; 0.153 ns slow), both
+on reset removal checks of the OSC reset pipe, and the routed design had no routing or
+antenna violations. OSC is constrained at 10 MHz, against 5.95 MHz at fast and 125 C. One run
+takes about 3.5 minutes of wall time on two threads.
+
+Reading error over temperature (records)
+----------------------------------------
+
+``make records`` runs ``review/linearity.py`` at each corner (run on 74b57c8). It simulates the
+leaves at eight temperatures and at 27 C and 1.8 V, fits each model constant as a cubic in
+temperature, and trims the way the datasheet says: four test-mode GATE windows of 0.5 ms at
+27 C and 1.8 V, two in each CHOP state, through the model with the RTL. It then reads one
+conversion at every degree from -40 to 125 C through the typical curve.
+
+======  =============  ===========  ============  ===========  ==============  ==================
+corner  one reading    settled      tester trim   COUNT at     C a count at    model at the nodes
+                                                  -40 / 125 C  -40 / 125 C
+======  =============  ===========  ============  ===========  ==============  ==================
+tt      1.25 C         0.15 C       0.020 C       115 / 279    1.47 / 0.68 C   0.51%
+slow    1.88 C         0.49 C       0.010 C       91 / 221     1.85 / 0.85 C   0.26%
+fast    1.65 C         0.76 C       -0.003 C      151 / 363    1.12 / 0.52 C   0.42%
+======  =============  ===========  ============  ===========  ==============  ==================
+
+Every figure is inside the specification's 5 C, and one reading stays inside the 2 C stretch
+goal too. "Tester trim" is the error that the four GATE windows leave at 27 C against a trim
+from the settled frequency.
+
+"Settled" is the model's own frequency read through the trim, with no count quantisation;
+"one reading" is one conversion's COUNT. The conversion starts the oscillator at a phase that
+follows from its start-up, not at random, so the quantisation error of a reading wanders with
+temperature between zero and one count. The model matches the transistors at the eight
+simulated temperatures to within the figure in the last column. The settled errors agree with
+tempco's figures from the transistors within about 0.2 C; the difference is the model's fit
+and the tester's trim at the corner's process.
+
+CPU time
+--------
+
+The CI run of 74b57c8 took 41 min 19 s of wall time and 247 CPU minutes on 8 cores, against
+the 30 minute aim. Signoff started the benches in the order of the specification's rows, so
+the 33 tempco points (217 to 382 CPU seconds each, 158 CPU minutes in all) filled the cores for
+the first 19 minutes. The conversion and test-mode benches only started then, and the
+conversion at fast, which simulates 640 oscillator periods after the 124 us wait for the
+synchronisers, took 13 minutes alone. The planted faults added 3.7 minutes at the end, most of
+it the comparator fault's three comparator runs.
+
+The earlier CI run of 6c72d97, with the same benches but two-period tempco states that left
+seven mismatch points without a value, took 32 minutes and 188 CPU minutes. The same decks
+took 30 to 50% more CPU in the run of 74b57c8 (the oscillator bench at tt 92 against 66 s),
+so the machine's speed varies between runs by about as much as the steps below saved:
+
+======================================  ==========================================
+change                                  effect, CPU seconds
+======================================  ==========================================
+5 ns steps (1 and 2 ns before)          conversion at tt 808 to 419, tempco point at tt 369 to 261
+tempco timing (3.4 us, two periods)     tempco point at tt 242 to 180, at slow 212 to 137
+comparator bench settles 4 us, not 6    comparator at slow 203 to 162
+reltol 1e-3 in the count decks          test mode at fast 540 to 507, not taken
+======================================  ==========================================
+
+What is left is the extracted core's cost, about 0.8 s of CPU an oscillator period against
+0.3 s on the schematic. Magic extracts each finger as a device (125 MOSFETs in 59 groups of parallel fingers);
+merging parallel fingers would cut the device count by half but puts
+one mismatch draw and one width bin where the layout has sixteen, so it was left out. The
+30 minute aim stays missed.
+
 Schematic and extracted core
 ----------------------------
 

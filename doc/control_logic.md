@@ -104,14 +104,14 @@ RESETN low clears every flip-flop at once. PWRUP, CHOP, DONE and TESTOUT go low 
 
 ## Verification
 
-benches/logic_tb.sv is a self-checking Icarus testbench around the real-number model of peltick_analog (model/peltick_analog.sv), which drives OSC. benches/logic.sh runs it twice and prints the sum of the failures as `failures = N`. The whole bench takes about 6 s.
+benches/logic_tb.sv is a self-checking Icarus testbench around the real-number model of peltick_analog (model/peltick_analog.sv), which drives OSC. benches/logic.sh runs it twice and prints the sum of the failures as `failures = N`. The whole bench takes about 10 s.
 
 The bench holds a bank of model instances at 2.08, 2.5, 3, 3.47 and 5 MHz (CHOP low), with eight start delays for each rate that step through one OSC period. Every conversion takes a random one of them, so OSC starts at a random phase of CLK. CHOP high runs the PTAT current 1% above CHOP low in the first run and 1% below it in the second, which also has its own seed and start delays.
 
 | run | seed | CHOP-high current | start delays |
 |---|---|---|---|
-| chop_fast | 24601 | +1% | 1.5 us + k/8 OSC periods |
-| chop_slow | 8191 | -1% | 1.5 us + (k + 0.5)/8 OSC periods |
+| chop_fast | 24601 | +1% | 0.09 us + k/8 OSC periods |
+| chop_slow | 8191 | -1% | 0.09 us + (k + 0.5)/8 OSC periods |
 
 Each COUNT is checked against the expected count, which is the CHOP-high time of the window at the CHOP-high frequency plus the rest at the CHOP-low frequency, within one count. It must also equal the edges that the synchronised window saw and the OSC edges between the window ends. The bench covers 1 us START pulses at many CLK phases, START held high, START at each point of a conversion, RESETN during a conversion and in test mode, consecutive GATE windows at the minimum low time at 2.08, 3 and 5 MHz, saturation, GATE high before arming, TESTEN falling inside a GATE and TESTEN rising inside a conversion. CLK is also held for 3 periods at six points of a conversion (high as PWRUP rises, low while the request clears, low with CHOP high, high as CHOP falls, low before the window closes and high before DONE), with a START edge inside the first two stops.
 

@@ -30,7 +30,7 @@ temperature is read through a fixed typical curve.
 | VSS | supply | | ground |
 | CLK | input | CLK | 32.768 kHz reference clock; it must run through every conversion |
 | RESETN | input | asynchronous | reset, active low; clears the logic and powers the analog part down at once |
-| START | input | asynchronous | a rising edge requests one conversion; any width above 10 ns |
+| START | input | asynchronous | a rising edge requests one conversion (pulses of 1 us are simulated) |
 | TESTEN | input | asynchronous | test mode: the analog part stays on and GATE sets the count window |
 | GATE | input | asynchronous | count window in test mode; ignored otherwise |
 | COUNT[11:0] | output | OSC | last result, valid while DONE is high; saturates at 4095 |
@@ -49,6 +49,9 @@ PWRUP, CHOP and OSC are internal nets between peltick_ctrl and peltick_analog.
 | GATE high time in test mode | 10 | 500 | 4095 / f_osc | us |
 | GATE low time in test mode | 6 | | | us |
 
+GATE windows of 10 us (transistor benches) and 0.5 ms (model records) are the ones simulated;
+the upper bound keeps COUNT below its saturation at 4095.
+
 ## Electrical characteristics
 
 Typical is the tt corner (1.8 V, 27 C). Minimum and maximum are taken over the three corners of
@@ -62,19 +65,20 @@ their schematics; "model" means the real-number model with the RTL.
 |---|---|---|---|---|---|
 | oscillator frequency, 27 C | 2.739 | 2.739 | 2.739 | MHz | extracted core |
 | error after one-point trim, settled frequency | 0.024 | 0.024 | 0.5817 | C | extracted core |
+| the same, ten mismatch samples a corner | 0.1141 |  | 1.216 | C | extracted core |
 | error before trim (reported, never binding) | 0.013 | 0.013 | 51.98 | C | extracted core |
-| comparator delay | 2.91 | 3.387 | 4.227 | ns | extracted core |
+| comparator delay | 2.913 | 3.387 | 4.226 | ns | extracted core |
 | start-up, PWRUP to I_PTAT within 2% | 1.117 | 1.656 | 2.071 | us | extracted core |
 | bandgap loop phase margin, both CHOP states | 65.3 | 65.3 | 68.99 | deg | extracted core |
 | analog current, powered down | 3.094 |  | 3.094 | nA | extracted core |
 | analog current, converting | 36.19 | 36.19 | 36.19 | uA | extracted core |
-| test-mode COUNT against f x 10 us | 0.0977 | 0.3915 | 0.4654 | count | extracted core, logic in d_cosim |
-| conversion COUNT against f x 2 CLK periods | 0.0648 | 0.1624 | 0.3503 | count | extracted core, logic in d_cosim |
+| test-mode COUNT against f x 10 us | 0.0973 | 0.3916 | 0.4639 | count | extracted core, logic in d_cosim |
+| conversion COUNT against f x 2 CLK periods | 0.0628 | 0.1641 | 0.3586 | count | extracted core, logic in d_cosim |
 | model COUNT against the transistors' | 0.0608 | 0.0944 | 0.0944 | % | model against extracted core |
-| reading error after the tester's trim, one conversion | | 1.39 | 1.88 | C | model |
-| settled error after the tester's trim | | 0.12 | 0.73 | C | model |
+| reading error after the tester's trim, one conversion | | 1.25 | 1.88 | C | model |
+| settled error after the tester's trim | | 0.15 | 0.76 | C | model |
 
-Every row but the last two is from CI, test; the last two are worst absolute values over -40 to 125 C in 1 C steps from make records, test.
+Every row but the last two is from CI, 74b57c8; the last two are worst absolute values over -40 to 125 C in 1 C steps from make records on 74b57c8.
 <!-- electrical end -->
 
 A reading error is the error of a temperature read from one conversion's COUNT after the
@@ -183,20 +187,37 @@ so its phase in the window is set by the start-up and is not random. Averaging c
 therefore does not dither the last count, and the error budget carries one full count a
 reading.
 
+### Error budget of one reading
+
+| term | worst | from |
+|---|---|---|
+| settled error after trim, every corner and mismatch sample | 1.22 C | extracted core, CI, 74b57c8 |
+| the tester's GATE-window trim against a settled-frequency trim | 0.02 C | model, make records, 74b57c8 |
+| one count of COUNT at slow and -40 C | 1.85 C | model, make records, 74b57c8 |
+| sum | 3.09 C | against the specification's 5 C |
+
+The model's own reading error, settled error and count together, is 1.88 C at worst
+over every degree and corner (records), which falls inside this sum.
+
 ## Current and energy
 
 The analog part draws current only while PWRUP is high, which is 3.5 CLK periods (106.8 us)
-a conversion. At typical it draws ACTIVE_UA uA then, so a conversion takes ENERGY_NJ nJ from a
-1.8 V supply, and one conversion a second averages AVERAGE_NA nA. Powered down it draws IDLE_NA nA
+a conversion. At typical it draws 36.2 uA then, so a conversion takes 7.0 nJ from a
+1.8 V supply, and one conversion a second adds 3.9 nA to the idle current on average. Powered down it draws 3.1 nA
 at fast, 125 C and 1.9 V (the specification's worst case for leakage). The logic's own switching
-current was not simulated, and the figures hold the analog part alone.
+current was not simulated, and the figures hold the analog part alone (extracted core,
+CI, 74b57c8).
+
+## Frequency over temperature
 
 | temperature | tt | slow | fast |
 |---|---|---|---|
-FREQ_TABLE
+| -40 C | 1.887 | 1.490 | 2.477 |
+| 27 C | 2.739 | 2.164 | 3.587 |
+| 125 C | 4.563 | 3.619 | 5.951 |
 
-The frequencies are the settled oscillator frequency (MHz) at each corner's own supply, and
-COUNT is about f x 61.04 us. One count is worth more at the cold end, where the oscillator is
+The frequencies are the settled oscillator frequency (MHz) at each corner's own supply, from
+the tempco bench on the extracted core (CI, 74b57c8), and COUNT is about f x 61.04 us. One count is worth more at the cold end, where the oscillator is
 slowest.
 
 ## Plots
@@ -213,7 +234,7 @@ slowest.
 
 - CLK must run through every conversion, and a conversion whose window saw CLK stop gives no
   valid reading (see Conversion timing).
-- The start-up stretch goal of 2 us is missed at slow (START_SLOW us on the extracted core). The
+- The start-up stretch goal of 2 us is missed at slow (2.071 us on the extracted core). The
   specification's 5 us is met at every corner.
 - Only peltick_bgr (core, OTA and mirror) is drawn and extracted. The comparator and the ramp
   are simulated on their schematics with estimated wire loads.

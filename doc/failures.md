@@ -76,3 +76,6 @@ The conversion, test-mode and oscillator decks ran with a 1 ns maximum step and 
 
 ## Tempco points still too long
 With 5 ns steps a tempco point still took 240 s of CPU at tt, and the 33 points alone would fill 17 minutes of the 8 cores. Each temperature settled for 5.4 us after PWRUP and 2 us after the CHOP toggle, and counted four periods in each state. Counting two periods from 3.4 us after PWRUP and 1.5 us after the toggle cut a point to 180 s at tt and 138 s at slow. Against the longer timing, at tt and slow, no frequency moved by more than 0.007% and no error after trim by more than 0.014 C (`signoff sim ... tempco` on copies of 23994d5). The typical curve was made again with the same timing.
+
+## Tempco samples below the counting window
+The CI run of 6c72d97 ended `SIGNOFF FAIL` because seven of the thirty mismatch points of trim_error_mismatch gave no value. At slow and -40 C the oscillator runs at 1.49 MHz, 0.75 times the sweep's design frequency, and with two periods a state and no slack below that (least equal to periods) a sample whose CHOP-low state ran a little slower left only two rising edges in the window. Fix: a state is measured from as few as one whole period, which reaches down to 0.47 times the design frequency. In a settled simulation one period gives the same frequency as two to within 0.005% (tt and slow, against the four-period timing).
