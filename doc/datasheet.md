@@ -182,7 +182,7 @@ temperatures (tt, 1.8 V); it reads back its own points within 0.014 C:
 
 For example, COUNT = 167 with k = 1 gives f = 2.7361 MHz and T = 26.82 C, and COUNT = 168 gives
 27.95 C. One count is about 1.1 C at 27 C at typical, 1.9 C at slow and -40 C and 0.5 C at fast and
-125 C (model records below). Every conversion starts the oscillator from PWRUP one CLK period before the window,
+125 C (model records in the review runs). Every conversion starts the oscillator from PWRUP one CLK period before the window,
 so its phase in the window is set by the start-up and is not random. Averaging conversions
 therefore does not dither the last count, and the error budget carries one full count a
 reading.
