@@ -98,11 +98,16 @@ comparator bench settles 4 us, not 6    comparator at slow 203 to 162
 reltol 1e-3 in the count decks          test mode at fast 540 to 507, not taken
 ======================================  ==========================================
 
+The CI run of a16f5cf, whose sources differ from 74b57c8 only in the documents, gave the same
+figures, ended ``SIGNOFF PASS`` for both configurations and took 28 min 49 s and 167 CPU
+minutes (spec 1488 s, faults 192 s), inside the aim. With the host at its slower speed the
+same work takes about 41 minutes.
+
 What is left is the extracted core's cost, about 0.8 s of CPU an oscillator period against
 0.3 s on the schematic. Magic extracts each finger as a device (125 MOSFETs in 59 groups of parallel fingers);
 merging parallel fingers would cut the device count by half but puts
-one mismatch draw and one width bin where the layout has sixteen, so it was left out. The
-30 minute aim stays missed.
+one mismatch draw and one width bin where the layout has sixteen, so it was left out. On a
+slow host day the 30 minute aim is missed.
 
 Schematic and extracted core
 ----------------------------
