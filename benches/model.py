@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model agreement: the real-number model's COUNT against the transistors' at one corner."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,16 +9,11 @@ sys.path.insert(0, str(ROOT))
 
 from peltick_measure import MeasureError
 from peltick_measure.blocks import simulate
+from peltick_measure.environment import kit_cells, setting
 from peltick_measure.model import CLK_HZ, PARAMETERS, model_hz, parameters_from, run_model
 from peltick_measure.ramp import count_error_pct
 from peltick_measure.sweep import Run
 
-
-def setting(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def main():
@@ -27,7 +21,7 @@ def main():
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
     vdd, temp = float(setting("SIGNOFF_VDD")), float(setting("SIGNOFF_TEMP"))
-    logic = Path(setting("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    logic = kit_cells()
 
     # block runs, both CHOP states
     includes = [f'.include "{path}"' for path in (header, netlist, logic)]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Temperature error after a one-point trim at 27 C and 1.8 V, against the typical curve."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from peltick_measure import MeasureError, load_curve, trim
+from peltick_measure.environment import kit_cells, setting
 from peltick_measure.netlist import mismatch_probe
 from peltick_measure.sweep import Run, simulate
 
@@ -20,12 +20,6 @@ def tag(temp):
     return f"m{-temp:g}c" if temp < 0 else f"{temp:g}c"
 
 
-def setting(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
 
 def main():
     folder = Path(setting("SIGNOFF_DIR")).resolve()
@@ -34,7 +28,7 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
     corner = setting("SIGNOFF_CORNER")
     analog = ROOT / "ip" / "peltick_analog.spice"
-    logic = Path(setting("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    logic = kit_cells()
     curve, _, _, residual = load_curve(ROOT / "model" / "typical_curve.csv")
     probe = mismatch_probe([netlist, analog])
 

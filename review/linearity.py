@@ -9,7 +9,6 @@ curve.
 
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from peltick_measure import MeasureError, load_curve
 from peltick_measure.blocks import simulate
+from peltick_measure.environment import kit_cells, setting
 from peltick_measure.model import CLK_HZ, PARAMETERS, model_hz, parameters_from, run_model
 from peltick_measure.sweep import Run
 
@@ -28,12 +28,6 @@ NODES = (-40, -15, 10, 27, 50, 75, 100, 125)
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 TESTER_WINDOWS, GATE_NS = 4, 500e3
 
-
-def setting(name):
-    value = os.environ.get(name, "").strip()
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def fitted(points, temps):
@@ -51,7 +45,7 @@ def main():
     header = Path(setting("SIGNOFF_HEADER")).resolve()
     netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
     vdd = float(setting("SIGNOFF_VDD"))
-    logic = Path(setting("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    logic = kit_cells()
     curve, _, _, _ = load_curve(ROOT / "model" / "typical_curve.csv")
 
     # leaves at the nodes, the trim point first
