@@ -21,3 +21,22 @@ def subcircuit_ports():
 
 def test_model_has_the_subcircuit_ports_in_order():
     assert model_ports() == subcircuit_ports() == ["vdd", "vss", "pwrup", "chop", "osc"]
+
+
+def test_block_deck_wires_the_leaves_as_peltick_analog_does():
+    import sys
+    sys.path.insert(0, str(ROOT))
+    from peltick_measure.blocks import CIRCUIT
+
+    ports = {"VDD": "vdd", "VSS": "0", "PWRUP": "pwrup", "CHOP": "chop", "OSC": "osc"}
+    wanted = []
+    for line in (ROOT / "ip" / "peltick_analog.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            wanted.append([words[0].lower()] + [ports.get(word, word.lower()) for word in words[1:]])
+    used = [[word.lower() for word in line.split()] for line in CIRCUIT if not line.lower().startswith("v")]
+    probe = [line.split() for line in CIRCUIT if line.lower().startswith("v")]
+    assert probe == [["viptat", "iptat", "vc", "0"]]
+    bgr = next(line for line in used if line[0] == "xbgr")
+    bgr[bgr.index("iptat")] = "vc"
+    assert used == wanted

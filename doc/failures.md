@@ -69,7 +69,7 @@ After the one-point trim, the crossings of passives against transistors left up 
 - The same one-shot with L = 0.5 pulse stages (a pulse of about 1 ns) and the reset switch doubled to W = 8 gave 1.18 C at ff and 1.15 C at ss, both at 1.7 V with low passives, judged against a tt run of the same circuit at the same temperatures. This is the design now. The 1 C aim is still missed at those two crossings; the rest of the error is the comparator delay and the supply dependence of the chain, which a two-capacitor ramp that hides the reset, or a delay that tracks the ramp, would take out.
 
 ## Model read 2.3% fast
-The first model bench at tt gave a model count of 171 against 167.15 from the transistors. Each ramp starts about 16 mV below ground, because the 8 um reset switch pushes its channel charge onto C_T as it opens, and the climb back to zero took 8.3 ns of every 365 ns period that the model did not have. Fix: the reset interval now runs from TRIP until VC climbs back through zero, which is where the model's empty C_T starts. Where VC stays above zero the switch has left charge behind, which stays outside the model on purpose, so a weak reset switch shows as a model miss (planted fault reset_switch). The model then agreed within 0.50, 0.06 and 1.31% at tt, slow and fast.
+The first model bench at tt gave a model count of 171 against 167.15 from the transistors. Each ramp starts about 16 mV below ground, because the 8 um reset switch pushes its channel charge onto C_T as it opens, and the climb back to zero took 8.3 ns of every 365 ns period that the model did not have. First fix: the reset interval ran from TRIP until VC climbed back through zero, which is where the model's empty C_T starts; it now runs to where the mid-ramp line crosses zero (next entry). Where VC stays above zero the switch has left charge behind, which stays outside the model on purpose, so a weak reset switch shows as a model miss (planted fault reset_switch). With that first fix the model agreed within 0.50, 0.06 and 1.31% at tt, slow and fast.
 
 ## Transient steps of 1 and 2 ns
 The conversion, test-mode and oscillator decks ran with a 1 ns maximum step and the tempco and model sweeps with 2 ns, so the 124 us of power-down before a conversion alone cost 124,000 steps. The CI run of 12d5006 took 51 min 44 s against the 30 minute aim. Fix: 5 ns maximum steps, with ngspice's truncation error still setting the steps at the edges. The oscillator bench at tt moved from 2.73834 to 2.73870 MHz (0.013%, about 0.03 C) and took 35 instead of 77 s; a conversion at tt took 419 instead of 808 s, a tempco point at tt 261 instead of 369 s, and start-up at slow stayed at 2.07 us. The comparator bench keeps its 0.2 ns step, because at 0.5 ns its delay at slow read 4.215 against 4.234 ns. The typical curve was made again at the new step.
@@ -79,3 +79,9 @@ With 5 ns steps a tempco point still took 240 s of CPU at tt, and the 33 points 
 
 ## Tempco samples below the counting window
 The CI run of 6c72d97 ended `SIGNOFF FAIL` because seven of the thirty mismatch points of trim_error_mismatch gave no value. At slow and -40 C the oscillator runs at 1.49 MHz, 0.75 times the sweep's design frequency, and with two periods a state and no slack below that (least equal to periods) a sample whose CHOP-low state ran a little slower left only two rising edges in the window. Fix: a state is measured from as few as one whole period, which reaches down to 0.47 times the design frequency. In a settled simulation one period gives the same frequency as two to within 0.005% (tt and slow, against the four-period timing).
+
+## Model read 1% fast at the fast corner
+After the fix above the model still read 1.2% fast at fast and 0.4% at tt. Two terms were missing. The comparator's kickback ripples the filtered V_CTAT, and where the ramp meets it V_CTAT stands 1.1 mV (slow), 2.6 mV (tt) and 5.5 mV (fast) above its mean, so the ramp must climb that much further. And the mirror output recovers for a few nanoseconds after each reset, so the first millivolts of the ramp are slow. Fix: the bench measures that ripple at the crossing as the model's threshold offset (V_OFFSET), and where VC dipped below zero the reset interval runs to where the mid-ramp line crosses zero. The model then agreed within 0.094, 0.063 and 0.061% (CI, 74b57c8), and a reset switch that leaves charge on C_T (VC never below zero) still shows as a miss.
+
+## Linearity record read -88 C
+The first `make records` failed at tt and fast with a reading 130 C off. Each model constant had been fitted as a cubic in temperature, T_START too, and the cubic of a start time of about 0.1 us went negative between the nodes, so the model's oscillator started late and the count fell by half. Fix: T_START is the median of the simulated temperatures, and the model stops with an error when a current, voltage or capacitance is not positive or a time is negative.
