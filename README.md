@@ -4,7 +4,7 @@ peltick is a duty-cycled temperature sensor macro for SKY130. A bandgap core wit
 PNPs gives a PTAT current and a CTAT voltage. The current charges a MIM capacitor up to the
 voltage, a comparator resets the capacitor, and so the oscillator runs faster as the die gets
 warmer: about 1.9 MHz at -40 C, 2.7 MHz at 27 C and 4.6 MHz at 125 C (typical, from the
-typical curve made on the extracted core). The control
+typical curve that `make curve` made on the extracted core at 6c72d97). The control
 logic powers the analog part up for one period of the 32.768 kHz clock, counts oscillator
 edges over the next two periods and powers down again, so the macro draws no analog current
 between readings. The OTA and both branch sources of the bandgap are chopped: the two count

@@ -7,7 +7,7 @@ control logic powers the analog part for one reference-clock period of settling,
 oscillator edges over the next two periods and powers down again, so no analog branch draws
 current between readings. The bandgap's OTA and branch sources are chopped between the two
 count periods, which averages their offsets out of COUNT. One conversion gives a 12-bit COUNT
-of about 167 at 27 C. A production tester stores one gain factor for each part, and the
+of about 167 at 27 C (typical, CI, 74b57c8). A production tester stores one gain factor for each part, and the
 temperature is read through a fixed typical curve.
 
 ```
