@@ -33,7 +33,7 @@ $(SIM): $(GDS) ip/peltick_bgr.spice ip/peltick_core.spice ip/peltick_ota.spice i
 
 # the layout picture in the docs, committed
 layout-plot: $(GDS)
-	$(LAYOUT_PYTHON) layout/plot.py $(GDS) doc/peltick_bgr_layout.png
+	$(LAYOUT_PYTHON) layout/plot.py $(GDS) doc/peltick_bgr_layout.png $(GDS:.gds=.parts)
 
 # the Python packages that the benches' scripts and the tests import
 deps:
@@ -63,7 +63,7 @@ signoff: deps rtl layout
 test: rtl pytest signoff
 
 # one conversion at typical, COUNT printed
-conversion: deps rtl
+conversion: deps rtl layout
 	$(SIGNOFF) sim signoff/peltick.toml conversion --corner tt
 
 # the typical curve from the extracted core; its table is committed

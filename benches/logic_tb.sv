@@ -16,16 +16,18 @@ module logic_tb;
     localparam real ARM_WAIT     = 5.0 * CLK_PERIOD;
     localparam real RUN_LIMIT    = 60.0e6;
     localparam int  HOLD_PERIODS = 3;
+    localparam int  EXIT_PERIODS = 8;
 
     // Oscillator model constants, the model bench's at tt
-    localparam real C_EFF    = 0.8025e-12;
-    localparam real V_CTAT   = 0.6918;
-    localparam real V_OFFSET = 2.5e-3;
-    localparam real T_COMP   = 3.32e-9;
-    localparam real T_RESET  = 9.16e-9;
-    localparam real T_START  = 0.09e-6;
+    localparam real C_EFF    = 0.80187e-12;
+    localparam real V_CTAT   = 0.69181;
+    localparam real V_OFFSET = 2.557e-3;
+    localparam real T_COMP   = 3.328e-9;
+    localparam real T_RESET  = 8.828e-9;
+    localparam real T_START  = 0.0878e-6;
     localparam int  RATES    = 5;
     localparam int  PHASES   = 8;
+    localparam int  GAPS     = 5;
 
     logic        clk = 1'b0, resetn = 1'b1, start = 1'b0, testen = 1'b0, gate = 1'b0;
     wire         osc;
@@ -59,6 +61,11 @@ module logic_tb;
         endcase
     endfunction
 
+    // TESTEN low times in test mode, in CLK periods
+    function automatic real testen_gap(input int index);
+        return index == 0 ? 0.5 : index;
+    endfunction
+
     function automatic real model_mhz(input real current);
         return 1.0e-6 / (C_EFF * (V_CTAT + V_OFFSET) / current + T_COMP + T_RESET);
     endfunction
@@ -73,13 +80,14 @@ module logic_tb;
 
     int  rate = 0, phase = 0, model_index;
     real mhz_low = OSC_MHZ, mhz_high = OSC_MHZ;
+    bit  osc_stopped = 1'b0;
     wire [RATES * PHASES - 1:0] model_pwrup, model_osc;
 
     assign model_index = rate * PHASES + phase;
     assign osc = model_osc[model_index];
 
     for (genvar index = 0; index < RATES * PHASES; index++) begin : bank
-        assign model_pwrup[index] = pwrup && model_index == index;
+        assign model_pwrup[index] = pwrup && !osc_stopped && model_index == index;
 
         peltick_analog #(
             .I_PTAT_LOW(low_current(rate_mhz(index / PHASES))),
@@ -502,7 +510,7 @@ module logic_tb;
     endtask
 
     initial begin : run
-        int   dones, rises, falls, opened;
+        int   dones, rises, falls, opened, edges;
         logic [11:0] held;
 
         // Reset
@@ -735,6 +743,72 @@ module logic_tb;
         wait_done(20.0 * CLK_PERIOD, "START in test mode");
         check(pwrup_rises - rises == 2, "START in test mode: not served after test mode");
         check_normal_count("START in test mode");
+
+        // TESTEN low for a short time in test mode
+        // Whether the FSM exits or goes straight back, both windows after TESTEN rises
+        // again must give results.
+        for (int index = 0; index < GAPS; index++) begin
+            string name;
+            bit    first_chop;
+            name = $sformatf("TESTEN low for %0.1f periods", testen_gap(index));
+            clk_phase(random_fraction());
+            enter_test(name);
+            gate_window(0, GATE_HIGH, name);
+            check_gate_count(name);
+            test_phase = 1'b0;
+            falls = pwrup_falls;
+            testen = 1'b0;
+            #(testen_gap(index) * CLK_PERIOD);
+            testen = 1'b1;
+            #(ARM_WAIT);
+            check(pwrup === 1'b1, {name, ": PWRUP low in test mode"});
+            if (testen_gap(index) < 3.0)
+                check(pwrup_falls == falls, {name, ": PWRUP fell"});
+            test_phase = 1'b1;
+            for (int window_index = 1; window_index <= 2; window_index++) begin
+                dones = done_rises;
+                gate_window(window_index, GATE_HIGH, name);
+                check_gate_count($sformatf("%s window %0d", name, window_index));
+                check(done_rises - dones == 1, $sformatf("%s window %0d: DONE did not rise", name, window_index));
+                if (window_index == 1) first_chop = window_chop;
+                else check(window_chop != first_chop, {name, ": CHOP did not alternate"});
+            end
+            leave_test(name);
+        end
+        conversion(random_fraction(), "conversion after short TESTEN lows");
+
+        // OSC stopped in test mode
+        // The selected model is powered down just after a TESTOUT fall, with GATE low
+        // and CHOP high after one window, so only CLK can finish the exit.
+        clk_phase(random_fraction());
+        enter_test("OSC stopped in test mode");
+        gate_window(0, GATE_HIGH, "OSC stopped in test mode");
+        check_gate_count("OSC stopped in test mode");
+        held = count;
+        @(negedge testout);
+        #(100.0);
+        test_phase = 1'b0;
+        osc_stopped = 1'b1;
+        edges = osc_edges;
+        #(2.0 * CLK_PERIOD);
+        check(osc_edges == edges && pwrup === 1'b1 && chop === 1'b1,
+              "OSC stopped in test mode: OSC still running or test mode left");
+        clk_phase(random_fraction());
+        falls = pwrup_falls;
+        testen = 1'b0;
+        wait_pwrup_low(EXIT_PERIODS * CLK_PERIOD, "OSC stopped in test mode");
+        check(chop === 1'b0 && done === 1'b0 && testout === 1'b0 && count == held,
+              "OSC stopped in test mode: outputs not idle after the exit");
+        check(pwrup_falls > falls && chop_fall_t > testen_fall_t && chop_fall_t < pwrup_fall_t,
+              "OSC stopped in test mode: CHOP did not fall ahead of PWRUP");
+        #(2.0 * CLK_PERIOD);
+        osc_stopped = 1'b0;
+        rises = pwrup_rises;
+        #(3.0 * CLK_PERIOD);
+        check(pwrup_rises == rises && pwrup === 1'b0 && chop === 1'b0 && done === 1'b0,
+              "OSC stopped in test mode: activity after the exit");
+        conversion(random_fraction(), "conversion after OSC stopped in test mode");
+        gate_series(OSC_MHZ, 2, "test mode after OSC stopped");
 
         // RESETN in a test window
         clk_phase(random_fraction());

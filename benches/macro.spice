@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 
-* 32.768 kHz clock, first rise at 2 us; the reset and START synchronisers put PWRUP on its sixth rise (124 us)
+* 32.768 kHz clock, first rise at 2 us; the reset and START synchronisers put PWRUP on its fifth rise (124 us)
 vclk clk 0 pulse(0 {vdd} 2u 1n 1n 15.2578u 30.5176u)
 vrst resetn 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 0.6u 0 0.601u {vdd})
 

@@ -3,15 +3,15 @@
 // peltick_ctrl around the real-number model: one conversion, or test-mode GATE windows
 module model_tb;
 
-    parameter real I_PTAT_LOW  = 1.579e-6;
-    parameter real I_PTAT_HIGH = 1.581e-6;
-    parameter real V_CTAT_LOW  = 0.6918;
-    parameter real V_CTAT_HIGH = 0.6918;
-    parameter real C_EFF       = 0.8025e-12;
-    parameter real V_OFFSET    = 2.5e-3;
-    parameter real T_COMP      = 3.32e-9;
-    parameter real T_RESET     = 9.16e-9;
-    parameter real T_START     = 0.09e-6;
+    parameter real I_PTAT_LOW  = 1.5782e-6;
+    parameter real I_PTAT_HIGH = 1.5797e-6;
+    parameter real V_CTAT_LOW  = 0.69181;
+    parameter real V_CTAT_HIGH = 0.69181;
+    parameter real C_EFF       = 0.80187e-12;
+    parameter real V_OFFSET    = 2.557e-3;
+    parameter real T_COMP      = 3.328e-9;
+    parameter real T_RESET     = 8.828e-9;
+    parameter real T_START     = 0.0878e-6;
     parameter real VDD         = 1.8;
 
     parameter int  WINDOWS   = 0;          // 0 runs one conversion, more runs test mode

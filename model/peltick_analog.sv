@@ -6,17 +6,17 @@
 // bench (benches/model.py) at one corner, and the defaults are its figures at tt.
 module peltick_analog #(
     // bandgap, one value a CHOP state
-    parameter real I_PTAT_LOW  = 1.579e-6,   // A, into VC at mid-ramp
-    parameter real I_PTAT_HIGH = 1.581e-6,
-    parameter real V_CTAT_LOW  = 0.6918,     // V, comparator input
-    parameter real V_CTAT_HIGH = 0.6918,
+    parameter real I_PTAT_LOW  = 1.5782e-6,  // A, into VC at mid-ramp
+    parameter real I_PTAT_HIGH = 1.5797e-6,
+    parameter real V_CTAT_LOW  = 0.69181,    // V, comparator input
+    parameter real V_CTAT_HIGH = 0.69181,
 
     // ramp and comparator
-    parameter real C_EFF    = 0.8025e-12,    // F, I_PTAT over the ramp slope at mid-ramp
-    parameter real V_OFFSET = 2.5e-3,        // V, V_CTAT's kickback ripple where the ramp meets it
-    parameter real T_COMP   = 3.32e-9,       // s, VC crossing V_CTAT to TRIP at mid-supply
-    parameter real T_RESET  = 9.16e-9,       // s, TRIP to the ramp's restart
-    parameter real T_START  = 0.09e-6,       // s, PWRUP to the first ramp
+    parameter real C_EFF    = 0.80187e-12,   // F, I_PTAT over the ramp slope at mid-ramp
+    parameter real V_OFFSET = 2.557e-3,      // V, V_CTAT's kickback ripple where the ramp meets it
+    parameter real T_COMP   = 3.328e-9,      // s, VC crossing V_CTAT to TRIP at mid-supply
+    parameter real T_RESET  = 8.828e-9,      // s, TRIP to the ramp's restart
+    parameter real T_START  = 0.0878e-6,     // s, PWRUP to the first ramp
 
     // supply range the constants hold for
     parameter real VDD_MIN = 1.7,

@@ -4,7 +4,9 @@
 // CLK period of settling, then oscillator edges are counted over two CLK periods,
 // with CHOP high in the first and low in the second, and DONE rises as PWRUP falls
 // half a period later. In test mode the analog part stays on, each GATE pulse is
-// one count window and CHOP toggles after every window.
+// one count window and CHOP toggles after every window. A test-mode exit turns back
+// if TESTEN returns, and otherwise waits for the OSC domain to go quiet, or clears it
+// after a fixed number of CLK periods if OSC has stopped.
 module peltick_ctrl (
     input  logic        clk,
     input  logic        resetn,
@@ -28,12 +30,14 @@ module peltick_ctrl (
         ABORT,
         TEST_SETTLE,
         TEST_ARMED,
-        TEST_EXIT
+        TEST_EXIT,
+        TEST_CLEAR
     } state_t;
 
     state_t      state, state_next;
-    logic [1:0]  clk_reset_pipe, osc_reset_pipe;
-    logic        clk_reset_n, osc_reset_n;
+    logic [1:0]  clk_reset_pipe, osc_reset_pipe, osc_run_pipe;
+    logic        clk_reset_n, osc_reset_n, osc_run_n, osc_release, osc_hold;
+    logic [1:0]  exit_timer;
     logic        request, request_clear;
     logic [1:0]  request_sync, test_sync, busy_sync;
     logic        test_request, request_seen, osc_quiet;
@@ -57,6 +61,17 @@ module peltick_ctrl (
         if (!resetn) osc_reset_pipe <= 2'b00;
         else         osc_reset_pipe <= {osc_reset_pipe[0], 1'b1};
     assign osc_reset_n = osc_reset_pipe[1];
+
+    // OSC domain clear
+    // A timed-out exit clears everything in the OSC domain except COUNT at once. The
+    // release waits for two OSC edges, so nothing that a stopped OSC left half done
+    // survives into the next count.
+    assign osc_release = resetn && !osc_hold;
+
+    always_ff @(posedge osc or negedge osc_release)
+        if (!osc_release) osc_run_pipe <= 2'b00;
+        else              osc_run_pipe <= {osc_run_pipe[0], 1'b1};
+    assign osc_run_n = osc_run_pipe[1];
 
     // START capture
     // The request is cleared in the second half of the settling period, so an edge
@@ -106,16 +121,24 @@ module peltick_ctrl (
             TEST_ARMED:
                 if (!test_request) state_next = TEST_EXIT;
             TEST_EXIT:
-                if (osc_quiet) state_next = IDLE;
+                if (test_request)     state_next = TEST_SETTLE;
+                else if (osc_quiet)   state_next = IDLE;
+                else if (&exit_timer) state_next = TEST_CLEAR;
+            TEST_CLEAR:  state_next = IDLE;
             default:     state_next = IDLE;
         endcase
     end
 
     // An aborted window stays open one more period with active low, so the OSC
     // domain sees active fall first and never takes the partial count as a result.
+    // A running OSC reports quiet two periods into TEST_EXIT. If it has not done so
+    // after four, it has stopped, and TEST_CLEAR clears the OSC domain for a period
+    // with PWRUP still high so that CHOP and DONE fall first.
     always_ff @(posedge clk or negedge clk_reset_n)
         if (!clk_reset_n) begin
             state       <= IDLE;
+            exit_timer  <= 2'd0;
+            osc_hold    <= 1'b0;
             pwrup_hold  <= 1'b0;
             active      <= 1'b0;
             window      <= 1'b0;
@@ -124,6 +147,8 @@ module peltick_ctrl (
             settling    <= 1'b0;
         end else begin
             state       <= state_next;
+            exit_timer  <= state == TEST_EXIT ? exit_timer + 2'd1 : 2'd0;
+            osc_hold    <= state_next == TEST_CLEAR;
             pwrup_hold  <= state_next != IDLE;
             active      <= state_next == SETTLE || state_next == FIRST ||
                            state_next == SECOND || state_next == HOLD;
@@ -150,8 +175,8 @@ module peltick_ctrl (
         end
 
     // OSC domain synchronisers
-    always_ff @(posedge osc or negedge osc_reset_n)
-        if (!osc_reset_n) begin
+    always_ff @(posedge osc or negedge osc_run_n)
+        if (!osc_run_n) begin
             window_osc <= 2'b00;
             active_osc <= 2'b00;
             arm_osc    <= 2'b00;
@@ -173,13 +198,12 @@ module peltick_ctrl (
     assign counting     = window_osc[1] || gate_open;
     assign result_ready = counting_last && !counting && (active_osc[1] || arm_osc[1]);
 
-    always_ff @(posedge osc or negedge osc_reset_n)
-        if (!osc_reset_n) begin
+    always_ff @(posedge osc or negedge osc_run_n)
+        if (!osc_run_n) begin
             gate_last     <= 1'b0;
             gate_open     <= 1'b0;
             counting_last <= 1'b0;
             counter       <= 12'd0;
-            result        <= 12'd0;
             chop_test     <= 1'b0;
             done_test     <= 1'b0;
             divider       <= 4'd0;
@@ -195,8 +219,6 @@ module peltick_ctrl (
             if (counting && !counting_last) counter <= 12'd1;
             else if (counting && counter != 12'hfff) counter <= counter + 12'd1;
 
-            if (result_ready) result <= counter;
-
             if (!arm_osc[1])     chop_test <= 1'b0;
             else if (gate_close) chop_test <= !chop_test;
 
@@ -208,6 +230,10 @@ module peltick_ctrl (
 
             osc_busy <= window_osc[1] || arm_osc[1] || gate_open || testen_osc[2];
         end
+
+    always_ff @(posedge osc or negedge osc_reset_n)
+        if (!osc_reset_n)      result <= 12'd0;
+        else if (result_ready) result <= counter;
 
     // Outputs
     // Each output term changes only while the others hold it steady, so none glitches.

@@ -69,11 +69,29 @@ CHOP toggles only after a GATE fall that closes a window, so consecutive windows
 
 TESTOUT is the synchronised TESTEN AND bit 3 of a 4-bit OSC divider, which is held clear outside test mode. It is low after every conversion and whenever the logic is not in test mode.
 
+DONE in test mode belongs to the GATE windows. It falls when a window opens and rises when that window's result is in COUNT, as in the table above. It also falls when the GATE path is disarmed at the start of an exit, and at once on a START edge, like in normal operation.
+
+### Leaving test mode
+
+When the FSM sees TESTEN low it disarms the GATE path, which closes any open window without loading COUNT and takes CHOP and DONE low. It then waits for the OSC domain to report that the window is closed and the divider is clear before it drops PWRUP. With OSC running, PWRUP falls on the sixth rising CLK edge after TESTEN falls, so within 6 CLK periods (183 us).
+
+If TESTEN rises again before PWRUP has fallen, the FSM goes back through the one-period settling state and re-arms the GATE path. CHOP starts low again and DONE stays low until the next window ends. The first GATE then needs the same 5 CLK periods after TESTEN rises as on entry. What a low pulse on TESTEN does depends on how many rising CLK edges sample it:
+
+| rising CLK edges that see TESTEN low | effect |
+|---|---|
+| none (possible below 1 CLK period) | test mode carries on, only the TESTOUT divider restarts |
+| 1 to 3 | test mode is re-armed with PWRUP high throughout |
+| 4 or more | test mode ends and PWRUP falls |
+
+No minimum low time is needed for correct operation. A low of less than 3 CLK periods never ends test mode, and one of at least 4 CLK periods (122 us) always does, while one in between can go either way depending on its phase to CLK.
+
+A stopped OSC never reports, because the OSC domain cannot move. The FSM therefore gives up after four CLK periods in the exit and clears the OSC domain for one period with PWRUP still high, so CHOP, DONE and TESTOUT fall before PWRUP does. COUNT keeps the last result. PWRUP then falls on the eighth rising CLK edge after TESTEN falls, so within 8 CLK periods (244 us). The clear is released only after two OSC edges, so whatever the stopped OSC left half done is gone before the next conversion or test mode counts. With OSC stopped, TESTEN must stay low for 5 CLK periods to leave test mode, and TESTOUT holds its last level until the clear.
+
 ## Mode changes
 
 TESTEN rising during a conversion aborts it without DONE. If the window was open, it stays open for one more CLK period with the conversion flag already down, so the OSC domain knows that the partial count is not a result and leaves COUNT alone. The aborted request is dropped. START edges that come in test mode are held and served by a conversion once test mode ends.
 
-TESTEN falling closes any open window without loading COUNT, so a GATE cut short gives no result and DONE stays low. PWRUP is held until the OSC domain reports that the window is closed and the divider is clear, which takes up to 6 CLK periods.
+TESTEN falling closes any open window without loading COUNT, so a GATE cut short gives no result and DONE stays low.
 
 ## Stopped CLK
 
@@ -100,6 +118,7 @@ RESETN low clears every flip-flop at once. PWRUP, CHOP, DONE and TESTOUT go low 
 | window, conversion flag, GATE arm | CLK | OSC | two stages each, changed at least one CLK period apart |
 | GATE | pin | OSC | two stages |
 | OSC busy | OSC | CLK | two stages |
+| OSC domain clear after an exit time-out | CLK | OSC | asynchronous clear, released after two OSC edges |
 | request clear | CLK falling | START | asynchronous clear, gated by the settling state |
 
 ## Verification
@@ -110,13 +129,13 @@ The bench holds a bank of model instances at 2.08, 2.5, 3, 3.47 and 5 MHz (CHOP 
 
 | run | seed | CHOP-high current | start delays |
 |---|---|---|---|
-| chop_fast | 24601 | +1% | 0.09 us + k/8 OSC periods |
-| chop_slow | 8191 | -1% | 0.09 us + (k + 0.5)/8 OSC periods |
+| chop_fast | 24601 | +1% | 0.088 us + k/8 OSC periods |
+| chop_slow | 8191 | -1% | 0.088 us + (k + 0.5)/8 OSC periods |
 
-Each COUNT is checked against the expected count, which is the CHOP-high time of the window at the CHOP-high frequency plus the rest at the CHOP-low frequency, within one count. It must also equal the edges that the synchronised window saw and the OSC edges between the window ends. The bench covers 1 us START pulses at many CLK phases, START held high, START at each point of a conversion, RESETN during a conversion and in test mode, consecutive GATE windows at the minimum low time at 2.08, 3 and 5 MHz, saturation, GATE high before arming, TESTEN falling inside a GATE and TESTEN rising inside a conversion. CLK is also held for 3 periods at six points of a conversion (high as PWRUP rises, low while the request clears, low with CHOP high, high as CHOP falls, low before the window closes and high before DONE), with a START edge inside the first two stops.
+Each COUNT is checked against the expected count, which is the CHOP-high time of the window at the CHOP-high frequency plus the rest at the CHOP-low frequency, within one count. It must also equal the edges that the synchronised window saw and the OSC edges between the window ends. The bench covers 1 us START pulses at many CLK phases, START held high, START at each point of a conversion, RESETN during a conversion and in test mode, consecutive GATE windows at the minimum low time at 2.08, 3 and 5 MHz, saturation, GATE high before arming, TESTEN falling inside a GATE and TESTEN rising inside a conversion. TESTEN is also taken low in test mode for 0.5, 1, 2, 3 and 4 CLK periods, and the two GATE windows after it rises again must each give a right COUNT and a DONE. For a stopped OSC, the selected model is powered down behind PWRUP in test mode, just after a TESTOUT fall and with CHOP high after one window. PWRUP must then fall within 8 CLK periods of TESTEN falling, with CHOP, DONE and TESTOUT low, and a conversion and a test-mode series with OSC running again must follow. CLK is also held for 3 periods at six points of a conversion (high as PWRUP rises, low while the request clears, low with CHOP high, high as CHOP falls, low before the window closes and high before DONE), with a START edge inside the first two stops.
 
 Any unknown output counts as a failure from the first reset onward, in reset as well. The outputs are checked on every change and sampled every 50 ns.
 
 Both ends of a window pass the same synchroniser depth, so a shorter synchroniser leaves every count right in a zero-delay simulation. The bench therefore checks the counter enable as well. It may change only on an OSC edge, and no sooner than the second OSC edge after the window, the GATE arm or GATE changed. The planted fault tests/faults/window_synchroniser_first_stage.patch takes the enable from the first stage of the window synchroniser, and only this check catches it.
 
-benches/ctrl_cosim.spice puts the same RTL into ngspice through d_cosim for the transistor benches. Its inputs pass adc bridges with the threshold at 0.9 V, and PWRUP and CHOP reach the analog part through sky130_fd_sc_hd__buf_2 cells powered from VDDL.
+benches/ctrl_cosim.spice puts the same RTL into ngspice through d_cosim for the transistor benches. Its inputs pass adc bridges with the threshold at half the supply (VDD/2), and PWRUP and CHOP reach the analog part through sky130_fd_sc_hd__buf_2 cells powered from VDDL.

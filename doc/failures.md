@@ -30,7 +30,7 @@ The osc bench wrote `val={vdd/2}` inside `.control`, where ngspice does not expa
 In the conversion bench, ngspice rejected time steps after Icarus had already advanced, and the Icarus shim printed "time reversal" errors. signoff voids a run on such a line. The logic ran at 1 ps precision, and a rejected step of up to 2 ns was more than one tick. Fix: the logic's precision is 1 ns and the benches with d_cosim step at most 1 ns, so a rejected step never exceeds one tick.
 
 ## Conversion bench ended before DONE
-The conversion bench first stopped at 175 us. The reset synchroniser and the START synchroniser each take two CLK edges, so PWRUP rose only on the sixth CLK rise (124 us) and DONE came at 231 us. Fix: the bench runs to 236 us. The idle part costs little.
+The conversion bench first stopped at 175 us. The reset synchroniser and the START synchroniser each take two CLK edges, so PWRUP rose only on the fifth CLK rise (124 us) and DONE came at 231 us. Fix: the bench runs to 236 us. The idle part costs little.
 
 ## Trim error of 3.5 C at slow and fast
 The first whole circuit met trim_error at tt (0.04 C) but gave 3.6 C at slow and 3.3 C at fast, with 4.6 C in one fast mismatch sample. Operating points of the bandgap alone showed that I_PTAT/V_CTAT kept its shape across corners (0.2 C at most), so the error came from the oscillator. The comparator's input device on VC sat in deep triode while VC was low, because its drain (the NMOS diode node, 0.65 to 0.70 V) was above its gate by more than a threshold. The ramp had to charge that channel every cycle: the INP port showed 110 fF (slow) to 180 fF (fast) at VC = 0, falling to 3 fF above 0.4 V, and the charge drawn up to the trip ranged from 4 fC (slow, -40 C) to 58 fC (fast, 125 C). That charge acts as a shift of the threshold that differs between corners, and a threshold shift changes the slope of ln f(T). Fix: the comparator's input pair has its n-well on VDD and its NMOS load is low-Vt, which keep the device out of triode, the gain stage is low-Vt to trip at the lower first-stage level, and the two middle stages of the delay chain are at L 0.5 instead of 1, which shortens the time added every period. In the tempco runs that found it, the error fell to 0.5 C at slow and 0.7 C at fast, and to 1.4 C in the worst of 10 mismatch samples at each corner.
@@ -85,3 +85,9 @@ After the fix above the model still read 1.2% fast at fast and 0.4% at tt. Two t
 
 ## Linearity record read -88 C
 The first `make records` failed at tt and fast with a reading 130 C off. Each model constant had been fitted as a cubic in temperature, T_START too, and the cubic of a start time of about 0.1 us went negative between the nodes, so the model's oscillator started late and the count fell by half. Fix: T_START is the median of the simulated temperatures, and the model stops with an error when a current, voltage or capacitance is not positive or a time is negative.
+
+## Test mode stuck in its exit
+A TESTEN low of one CLK period left the FSM in TEST_EXIT with PWRUP high, GATE disarmed and DONE low for as long as TESTEN stayed high: TEST_EXIT left only on osc_quiet, and osc_busy held the synchronised TESTEN, which was high again. A stopped OSC never cleared osc_busy either, so only RESETN ended that exit, and the frozen OSC-domain flip-flops (GATE arm, open window, CHOP and DONE of test mode) would have acted on the next OSC start. Fix: TEST_EXIT goes back to TEST_SETTLE when TESTEN is seen high again, and after four CLK periods without osc_quiet it passes TEST_CLEAR, which clears the OSC domain (COUNT aside) with PWRUP still high and releases it after two OSC edges. The logic bench had 55 failures on the old RTL with the new cases and none after.
+
+## OSC domain cleared in every IDLE
+A first version of that fix held the OSC domain in its clear whenever the FSM was idle. A conversion that saw TESTEN at the end of its window passes through IDLE on its way into test mode, and the clear restarted the TESTOUT divider there, so the logic bench saw TESTOUT periods of 24 to 27 OSC edges. Fix: only TEST_CLEAR clears the OSC domain.
