@@ -95,7 +95,8 @@ def draw():
                 canvas.label(LABEL_LAYER.get(net, "met2"), net, *pins[net][0])
                 break
 
-    return canvas
+    parts = {"PNPs, R1, filter": bipolar_box, "OTA": ota_box, "PMOS sources": sources_box}
+    return canvas, parts
 
 
 if __name__ == "__main__":
@@ -103,4 +104,9 @@ if __name__ == "__main__":
         sys.exit("usage: peltick_bgr.py OUTPUT.gds")
     out = Path(sys.argv[1])
     out.parent.mkdir(parents=True, exist_ok=True)
-    draw().write(out)
+    canvas, parts = draw()
+    canvas.write(out)
+
+    # part outlines for the layout picture
+    lines = [f"{x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} {name}" for name, (x1, y1, x2, y2) in parts.items()]
+    out.with_suffix(".parts").write_text("\n".join(lines) + "\n")
