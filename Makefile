@@ -8,7 +8,7 @@ VVP := build/rtl/peltick_ctrl.vvp
 GDS := build/gds/peltick_bgr.gds
 SIM := build/sim/peltick_bgr.spice
 
-.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms records plots flow clean
+.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms records conversions noise plots flow clean
 
 all: rtl layout
 
@@ -103,3 +103,13 @@ plots: deps
 
 clean:
 	rm -rf build
+
+# one conversion against the settled frequency of each CHOP state, nominal and four mismatch samples, outside CI
+conversions: rtl layout
+	$(SIGNOFF) sim review/conversions.toml conversion_settled --corner tt,slow -j 3 --out build/conversions_nominal
+	$(SIGNOFF) sim review/conversions.toml conversion_settled --corner tt,slow --samples 4 --seed 5 -j 3 --out build/conversions
+	$(PYTHON) review/conversion_table.py build/conversions_nominal build/conversions
+
+# reading noise estimated from .noise of the bandgap and comparator, outside CI
+noise: layout
+	$(SIGNOFF) sim review/conversions.toml noise --corner tt,tt_cold,slow,fast -j 3 --out build/noise
