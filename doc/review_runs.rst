@@ -9,6 +9,75 @@ Runs on the "extracted core" simulate peltick_bgr as Magic extracted it from
 peltick_ramp on their schematics. "3f3d865 schematic" is the netlists of that commit with the
 estimated wire loads that the same commit removed.
 
+One conversion against the settled frequency (D5)
+-------------------------------------------------
+
+``make conversions`` runs the conversion deck, START to DONE with the logic in d_cosim, and
+``review/conversion_settled.py`` measures in the same run the frequency of each CHOP state
+over the second half of its CLK period, where it has settled (its two halves agree within
+3.3 ppm in every run). Expected is (f_high + f_low) T. "Settling" is the count that the
+oscillator's own edges give over the window less the expected count, which is the part that
+the CHOP toggles at both ends of the window leave, without the quantisation of COUNT. The run
+is on the extracted core with the circuit of 78ac1b3, nominal and four mismatch samples (seed
+5, samples 50001 to 50004) at tt and slow; the errors in C use the typical curve's slope at the
+corner's temperature (0.529% per C at 27 C, 0.590% at -40 C).
+
+======  =======  =====  =======  =======  ========  ======  =======  ========
+corner  sample   COUNT  f_high   f_low    expected  error   in C     settling
+======  =======  =====  =======  =======  ========  ======  =======  ========
+tt      nominal  167    2.73917  2.73917  167.186   -0.186  -0.21 C  -0.022
+tt      50001    167    2.42792  3.05032  167.182   -0.182  -0.21 C  -0.134
+tt      50002    168    2.75005  2.73042  167.251   +0.749  +0.85 C  +0.000
+tt      50003    164    2.45428  2.93444  164.451   -0.451  -0.52 C  -0.102
+tt      50004    168    2.52297  2.98436  168.071   -0.071  -0.08 C  -0.097
+slow    nominal  91     1.49026  1.49027  90.959    +0.041  +0.08 C  -0.021
+slow    50001    91     1.26019  1.71161  90.692    +0.308  +0.58 C  -0.105
+slow    50002    91     1.50870  1.49105  91.545    -0.545  -1.01 C  -0.015
+slow    50003    89     1.28709  1.63590  89.203    -0.202  -0.39 C  -0.127
+slow    50004    92     1.33356  1.67723  91.882    +0.118  +0.22 C  -0.107
+======  =======  =====  =======  =======  ========  ======  =======  ========
+
+Frequencies are in MHz. Every error is inside one count, as the quantisation allows. The
+settling term grows with the CHOP split, up to -0.134 counts (0.15 C at tt, 0.24 C at slow in
+C of that corner's count), because the state that follows each toggle starts away from its
+settled frequency. The nominal runs leave -0.02 counts. The whole record took 22 CPU minutes
+(about 2 CPU minutes a conversion).
+
+Reading noise (D5)
+------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+noise of a reading is an estimate from ``.noise`` (``make noise``, ``review/noise_analog.sp``
+and ``review/noise.py``, on the circuit of 78ac1b3). The bandgap is powered up with CHOP low,
+loaded by the comparator and the ramp with VC held at 0.35 V, and the relative frequency noise
+is formed as dI/I - dV/V from the noise of I_PTAT into the ramp and of the filtered V_CTAT, so
+their correlation is kept. The count is a sum over two CLK periods, so that spectrum is
+weighted by ``|sinc(f 2T)|^2`` (a noise bandwidth of 8.19 kHz) from 10 Hz up. What lies below
+10 Hz is drift between conversions and is left out. The comparator, biased at its trip point,
+gives its input noise over its own bandwidth, which becomes a jitter per period of sigma_v over
+the ramp slope. Each ramp restarts from a trip, so the jitter of the periods adds up over the
+window. A lone res_high_po resistor gives exactly its thermal noise in the same deck, so the
+poly resistors are noisy in ``.noise``.
+
+========================  =======  ========  ==========  ==========
+figure                    tt 27 C  tt -40 C  slow -40 C  fast 125 C
+========================  =======  ========  ==========  ==========
+V_CTAT at 1 kHz, nV/rtHz  181      192       180         180
+V_CTAT, window            14.7 uV  15.6 uV   14.6 uV     14.6 uV
+I_PTAT, window            477 pA   493 pA    423 pA      553 pA
+sigma f/f, window         281 ppm  370 ppm   360 ppm     215 ppm
+comparator, rms input     137 uV   130 uV    132 uV      147 uV
+jitter a period           72 ps    85 ps     86 ps       64 ps
+sigma of COUNT            0.047    0.043     0.041       0.060
+sigma in C                0.053 C  0.063 C   0.061 C     0.041 C
+========================  =======  ========  ==========  ==========
+
+The bandgap's flicker noise sets the figure; the comparator adds 0.003 counts or less. The
+count figures take f and the count length from the typical curve at the corner's temperature,
+which is a little pessimistic at slow. Three sigma is below 0.19 C at every corner. The
+estimate holds the bandgap in one CHOP state, so it does not take credit for the chopper's
+removal of the OTA's flicker noise, and the .noise record took 16 CPU minutes.
+
 Model and the routed logic
 --------------------------
 
@@ -20,13 +89,13 @@ delay, and the reset interval from TRIP to where the mid-ramp line crosses zero.
 runs one conversion with the RTL in Icarus, and its COUNT is held against the transistors'
 frequency in each CHOP state times one CLK period each. Figures from the CI run of 74b57c8 (``bash .ci/run`` on a clean clone, empty HOME):
 
-======  ==========  ===========  ========  ========  ==========  ==========  =====  =================
-corner  I_PTAT      V_CTAT       offset    C_eff     delay       reset       COUNT  transistors' COUNT
-======  ==========  ===========  ========  ========  ==========  ==========  =====  =================
-tt      1.578 uA    0.6918 V     2.56 mV   801.9 fF  3.33 ns     8.83 ns     167    167.16 (0.094%)
-slow    1.133 uA    0.8099 V     1.07 mV   919.6 fF  4.15 ns     7.44 ns     91     90.94 (0.063%)
-fast    2.319 uA    0.5079 V     5.47 mV   708.3 fF  2.88 ns     8.16 ns     363    363.22 (0.061%)
-======  ==========  ===========  ========  ========  ==========  ==========  =====  =================
+======  ========  ========  =======  ========  =======  =======  =====  ==================
+corner  I_PTAT    V_CTAT    offset   C_eff     delay    reset    COUNT  transistors' COUNT
+======  ========  ========  =======  ========  =======  =======  =====  ==================
+tt      1.578 uA  0.6918 V  2.56 mV  801.9 fF  3.33 ns  8.83 ns  167    167.16 (0.094%)
+slow    1.133 uA  0.8099 V  1.07 mV  919.6 fF  4.15 ns  7.44 ns  91     90.94 (0.063%)
+fast    2.319 uA  0.5079 V  5.47 mV  708.3 fF  2.88 ns  8.16 ns  363    363.22 (0.061%)
+======  ========  ========  =======  ========  =======  =======  =====  ==================
 
 I_PTAT and V_CTAT are the CHOP-low values. The model's frequency in each CHOP state is within
 0.17% of the transistors' at every corner.
@@ -89,16 +158,17 @@ seven mismatch points without a value, took 32 minutes and 188 CPU minutes. The 
 took 30 to 50% more CPU in the run of 74b57c8 (the oscillator bench at tt 92 against 66 s),
 so the machine's speed varies between runs by about as much as the steps below saved:
 
-======================================  ==========================================
-change                                  effect, CPU seconds
-======================================  ==========================================
-5 ns steps (1 and 2 ns before)          conversion at tt 808 to 419, tempco point at tt 369 to 261
-tempco timing (3.4 us, two periods)     tempco point at tt 242 to 180, at slow 212 to 137
-comparator bench settles 4 us, not 6    comparator at slow 203 to 162
-reltol 1e-3 in the count decks          test mode at fast 540 to 507, not taken
-======================================  ==========================================
+====================================  ==========================================================
+change                                effect, CPU seconds
+====================================  ==========================================================
+5 ns steps (1 and 2 ns before)        conversion at tt 808 to 419, tempco point at tt 369 to 261
+tempco timing (3.4 us, two periods)   tempco point at tt 242 to 180, at slow 212 to 137
+comparator bench settles 4 us, not 6  comparator at slow 203 to 162
+reltol 1e-3 in the count decks        test mode at fast 540 to 507, not taken
+====================================  ==========================================================
 
-The CI run of a16f5cf, whose sources differ from 74b57c8 only in the documents, gave the same
+The CI run of a16f5cf, whose sources differ from 74b57c8 in the documents and in one row
+less in ``signoff/pending`` (the datasheet's, which it wrote), gave the same
 figures, ended ``SIGNOFF PASS`` for both configurations and took 28 min 49 s and 167 CPU
 minutes (spec 1488 s, faults 192 s), inside the aim. With the host at its slower speed the
 same work takes about 41 minutes.
@@ -117,14 +187,14 @@ HOME), except start-up, which is ``signoff sim`` on 0ad2603 after the IPTAT rero
 schematic figures are ``signoff sim --schematic`` on 0ad2603, with no estimated wire loads left
 in peltick_bgr. Both tempco columns are judged against the typical curve of the extracted core.
 
-=============================  ======================  ======================
-row                            schematic               extracted core
-=============================  ======================  ======================
-frequency at 27 C, tt          2.758 MHz               2.744 MHz (2.738 on 0ad2603)
-start-up, tt / slow / fast     1.39 / 1.74 / 0.94 us   1.66 / 2.07 / 1.12 us
-phase margin, tt / slow / fast 66.8 / 70.9 / 66.5 deg  65.3 / 69.0 / 67.0 deg
-trim error, tt / slow / fast   0.21 / 0.40 / 0.90 C    0.01 / 0.50 / 0.62 C
-=============================  ======================  ======================
+==============================  ======================  ============================
+row                             schematic               extracted core
+==============================  ======================  ============================
+frequency at 27 C, tt           2.758 MHz               2.744 MHz (2.738 on 0ad2603)
+start-up, tt / slow / fast      1.39 / 1.74 / 0.94 us   1.66 / 2.07 / 1.12 us
+phase margin, tt / slow / fast  66.8 / 70.9 / 66.5 deg  65.3 / 69.0 / 67.0 deg
+trim error, tt / slow / fast    0.21 / 0.40 / 0.90 C    0.01 / 0.50 / 0.62 C
+==============================  ======================  ============================
 
 The drawn core lowers the frequency by 0.5 to 0.7% and slows start-up by about 20%. The ten
 mismatch samples at each corner on the extracted core (CI, 12d5006) give a trim error of 0.13
@@ -142,16 +212,16 @@ before), ``make crossings`` on 10eecf6 (reset one-shot with L = 1 stages), and t
 ``review/crossings.toml`` on the circuit of 5a0dfb2 (one-shot with L = 0.5 stages), judged
 against a tt run of that circuit at the same temperatures because its curve was not yet made.
 
-==========================  ==========  ==========  ==========  ==========
-crossing                    d35a2d4     72c30b2     10eecf6     5a0dfb2
-==========================  ==========  ==========  ==========  ==========
-ff, 1.7 V, res, cap low     1.94 C      1.60 C      1.98 C      1.18 C
-ff, 1.7 V, res, cap high    not run     0.54 C      0.51 C      not run
-ss, 1.9 V, res, cap high    0.97 C      0.85 C      0.91 C      not run
-ss, 1.7 V, res, cap low     1.22 C      1.11 C      1.55 C      1.15 C
-tt, res, cap low            0.84 C      0.80 C      0.63 C      not run
-tt, res, cap high           0.56 C      0.52 C      0.38 C      not run
-==========================  ==========  ==========  ==========  ==========
+========================  =======  =======  =======  =======
+crossing                  d35a2d4  72c30b2  10eecf6  5a0dfb2
+========================  =======  =======  =======  =======
+ff, 1.7 V, res, cap low   1.94 C   1.60 C   1.98 C   1.18 C
+ff, 1.7 V, res, cap high  not run  0.54 C   0.51 C   not run
+ss, 1.9 V, res, cap high  0.97 C   0.85 C   0.91 C   not run
+ss, 1.7 V, res, cap low   1.22 C   1.11 C   1.55 C   1.15 C
+tt, res, cap low          0.84 C   0.80 C   0.63 C   not run
+tt, res, cap high         0.56 C   0.52 C   0.38 C   not run
+========================  =======  =======  =======  =======
 
 The 1 C aim is met at four of the six crossings and missed at the two that combine low
 passives with 1.7 V (1.18 and 1.15 C on 5a0dfb2). The short benches at the other crossings, on
@@ -165,14 +235,14 @@ Period terms (C1)
 the ramp (reset release to the crossing of V_CTAT), the comparator delay and the rest up to the
 next release, at -40, 27 and 125 C. In ln f(125 C)/f(27 C), against the typical corner:
 
-============================  ===========  ==============  ===============
-term                          tt           res, cap low    res, cap high
-============================  ===========  ==============  ===============
-whole period                  0.51069      -0.00421        +0.00270
-ramp alone                    0.52777      -0.00090        +0.00026
-I_PTAT/V_CTAT of the core     0.52870      -0.00033        +0.00025
-added time at 27 C            10.30 ns     9.35 ns         10.97 ns
-============================  ===========  ==============  ===============
+=========================  ========  ============  =============
+term                       tt        res, cap low  res, cap high
+=========================  ========  ============  =============
+whole period               0.51069   -0.00421      +0.00270
+ramp alone                 0.52777   -0.00090      +0.00026
+I_PTAT/V_CTAT of the core  0.52870   -0.00033      +0.00025
+added time at 27 C         10.30 ns  9.35 ns       10.97 ns
+=========================  ========  ============  =============
 
 One C is about 0.0052 in ln f at the hot end. With low passives the shape moves by 0.81 C, of
 which 0.63 C comes from the added time (comparator delay 3.4 ns, reset 6.9 ns at 27 C), 0.11 C
@@ -185,18 +255,18 @@ The loop bench, before (schematic of d35a2d4 with estimated wire loads) and afte
 (the netlists of 3f3d865 with the estimated wire loads that the same commit then removed). The
 offset is v(ve1) - v(vr) from an operating point with VC held.
 
-===============================  =================  =================
-run                              d35a2d4            3f3d865
-===============================  =================  =================
-loop gain, ff, 125 C, 1.7 V      11.8 dB            17.7 dB
-loop gain and margin, tt         22.3 dB, 54.0 deg  24.5 dB, 65.9 deg
-margin, slow / fast              57.7 / 63.2 deg    70.1 / 65.6 deg
-worst of ten tt samples          49.5 deg           63.9 deg
-OTA offset, ff, 125 C, 1.7 V     +111.7 uV          +4.2 uV
-OTA offset, ff, 125 C, 1.9 V     -67.1 uV           -1.1 uV
-reading, fast, 1.7 against 1.9V  -0.81 to -1.22 C   -0.61 to -0.86 C
-headroom of branch sources, slow 81 mV              89 mV
-===============================  =================  =================
+================================  =================  =================
+run                               d35a2d4            3f3d865
+================================  =================  =================
+loop gain, ff, 125 C, 1.7 V       11.8 dB            17.7 dB
+loop gain and margin, tt          22.3 dB, 54.0 deg  24.5 dB, 65.9 deg
+margin, slow / fast               57.7 / 63.2 deg    70.1 / 65.6 deg
+worst of ten tt samples           49.5 deg           63.9 deg
+OTA offset, ff, 125 C, 1.7 V      +111.7 uV          +4.2 uV
+OTA offset, ff, 125 C, 1.9 V      -67.1 uV           -1.1 uV
+reading, fast, 1.7 against 1.9V   -0.81 to -1.22 C   -0.61 to -0.86 C
+headroom of branch sources, slow  81 mV              89 mV
+================================  =================  =================
 
 On the extracted core of 72c30b2 the margin is 65.3 deg at tt, 69.0 at slow and 67.0 at fast,
 and the ten tt samples give 63.1 to 68.2 degrees.
@@ -204,13 +274,13 @@ and the ten tt samples give 63.1 to 68.2 degrees.
 Start-up (C4)
 -------------
 
-=========  ==================  ==================  ==================
-corner     d35a2d4 schematic   3f3d865 schematic   72c30b2 extracted
-=========  ==================  ==================  ==================
-tt         2.71 us             1.41 us             1.66 us
-slow       3.49 us             1.76 us             2.07 us
-fast       1.90 us             0.96 us             1.12 us
-=========  ==================  ==================  ==================
+======  =================  =================  =================
+corner  d35a2d4 schematic  3f3d865 schematic  72c30b2 extracted
+======  =================  =================  =================
+tt      2.71 us            1.41 us            1.66 us
+slow    3.49 us            1.76 us            2.07 us
+fast    1.90 us            0.96 us            1.12 us
+======  =================  =================  =================
 
 On the extracted core the voltage across R1 dips by about 1.9% for 1 ns at every ramp reset
 (``doc/failures.md``, "Ramp edge coupled into the branch nodes"), which is what keeps slow above
@@ -245,13 +315,13 @@ Loop in both chopper states (R1)
 The loop bench breaks the loop between OTAOUT and NGATE with a Tian probe, with the comparator
 and ramp as load and VC held at 0.35 V.
 
-======  ===========  ==========  ==========  ==========
-corner  chop state   loop gain   crossover   margin
-======  ===========  ==========  ==========  ==========
-tt      low, high    22.3 dB     748 kHz     54.0 deg
-slow    low, high    25.6 dB     582 kHz     57.7 deg
-fast    low, high    13.5 dB     794 kHz     63.2 deg
-======  ===========  ==========  ==========  ==========
+======  ==========  =========  =========  ========
+corner  chop state  loop gain  crossover  margin
+======  ==========  =========  =========  ========
+tt      low, high   22.3 dB    748 kHz    54.0 deg
+slow    low, high   25.6 dB    582 kHz    57.7 deg
+fast    low, high   13.5 dB    794 kHz    63.2 deg
+======  ==========  =========  =========  ========
 
 Without mismatch the two states are mirror images, and they agree to the printed digits. The
 loop gain is low because the L = 0.35 um low-Vt pair has an intrinsic gain near 10; the
@@ -266,14 +336,14 @@ with ``tests/cases/review/no_branch_swap.patch`` applied, which holds the branch
 CHOP-low places. The table is from ``make review`` on commit fc6965a, whose circuit and curve
 are those of e6bac23.
 
-=====================  ===================  ==================
-tt, 10 samples         with the swap        without the swap
-=====================  ===================  ==================
-error after trim       0.16 to 0.75 C       0.06 to 1.31 C
-sigma after trim       0.16 C               0.38 C
-error before trim      0.29 to 2.64 C       0.61 to 7.10 C
-sigma before trim      0.73 C               1.91 C
-=====================  ===================  ==================
+=================  ==============  ================
+tt, 10 samples     with the swap   without the swap
+=================  ==============  ================
+error after trim   0.16 to 0.75 C  0.06 to 1.31 C
+sigma after trim   0.16 C          0.38 C
+error before trim  0.29 to 2.64 C  0.61 to 7.10 C
+sigma before trim  0.73 C          1.91 C
+=================  ==============  ================
 
 The same pair of runs on the circuit of commit 161b648, before the comparator change, gave
 0.21 to 1.09 C with the swap and 0.05 to 1.41 C without it (sigma 0.32 and 0.46 C).
@@ -304,18 +374,19 @@ Curve residual (R6)
 
 The typical curve is a cubic in T of ln f/f(27 C), fitted to 13 typical temperatures. Its
 residual is 0.013 C, and the tempco bench at tt, which evaluates the curve at eight
-temperatures of which only -40, 27 and 125 C are fit points, finds 0.02 C after trim.
+temperatures of which only -40 and 125 C are fit points (27 C is not one), finds 0.02 C
+after trim.
 
 Frequency of each chopper state
 -------------------------------
 
-======  =============  ==============  ==========
-corner  CHOP low       CHOP high       split
-======  =============  ==============  ==========
-tt      2.73935 MHz    2.73931 MHz     -0.001%
-slow    1.48270 MHz    1.48270 MHz     0.001%
-fast    5.97249 MHz    5.97251 MHz     0.0003%
-======  =============  ==============  ==========
+======  ===========  ===========  =======
+corner  CHOP low     CHOP high    split
+======  ===========  ===========  =======
+tt      2.73935 MHz  2.73931 MHz  -0.001%
+slow    1.48270 MHz  1.48270 MHz  0.001%
+fast    5.97249 MHz  5.97251 MHz  0.0003%
+======  ===========  ===========  =======
 
 The slow line is from ``make review`` on commit fc6965a (CI runs the osc bench at tt and fast
 only). With mismatch the states split by
@@ -329,17 +400,17 @@ CPU time (R11)
 The CI run took 14 min 38 s of wall time and 66 CPU minutes on 8 cores. ngspice's analysis time
 for one run of each deck, and the tempco figures that its script prints:
 
-==========  =========================  =====================================
-bench       CPU seconds, one run        notes
-==========  =========================  =====================================
-osc         37 (tt), 58 (fast)          39 us, about 46 periods at tt
-comp        50 to 72                    10 us with a 0.2 ns step
-loop        0.5 to 1                    four AC sweeps
-startup     6 to 16                     12 us
-conversion  247 to 338                  236 us, the logic in d_cosim
-testmode    189 to 293                  204 us, the logic in d_cosim
-tempco      93 to 108 a point           0.33 to 0.38 s a period, 33 points
-==========  =========================  =====================================
+==========  ====================  ==================================
+bench       CPU seconds, one run  notes
+==========  ====================  ==================================
+osc         37 (tt), 58 (fast)    39 us, about 46 periods at tt
+comp        50 to 72              10 us with a 0.2 ns step
+loop        0.5 to 1              four AC sweeps
+startup     6 to 16               12 us
+conversion  247 to 338            236 us, the logic in d_cosim
+testmode    189 to 293            204 us, the logic in d_cosim
+tempco      93 to 108 a point     0.33 to 0.38 s a period, 33 points
+==========  ====================  ==================================
 
 The plan assumed 0.3 s of CPU a period; tempco sees 0.33 to 0.38 s, and the conversion and
 test-mode benches spend most of their time in the oscillator's 100 to 170 us of running.
