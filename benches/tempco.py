@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from peltick_measure import MeasureError, load_curve, trim
 from peltick_measure.environment import kit_cells, setting
 from peltick_measure.netlist import mismatch_probe
-from peltick_measure.sweep import Run, simulate
+from peltick_measure.sweep import Run, Timing, check_settled, simulate
 
 TEMPS = (-40, -10, 10, 27, 45, 70, 100, 125)
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
@@ -35,7 +35,8 @@ def main():
     # trim point first, then the corner's own supply, all in one process
     runs = [Run("trim", TRIM_TEMP, TRIM_VDD)] + [Run(f"at_{tag(temp)}", temp, vdd) for temp in TEMPS]
     includes = [f'.include "{path}"' for path in (header, netlist, analog, logic)]
-    sweep = simulate(folder, runs, includes, probe=probe, name="tempco")
+    timing = Timing()
+    sweep = simulate(folder, runs, includes, timing, probe=probe, name="tempco")
 
     # one mismatch draw for every temperature
     drawn = {point.probe for point in sweep.points.values()}
@@ -51,13 +52,21 @@ def main():
         print(f"fit_residual_c = {residual:.4f}")
     print(f"trim_gain = {result.gain:.6f}")
     print(f"trim_freq_mhz = {sweep['trim'].freq_hz / 1e6:.6f}")
+    print(f"settling_low_pct_trim = {100 * sweep['trim'].low_drift:+.4f}")
+    print(f"settling_high_pct_trim = {100 * sweep['trim'].high_drift:+.4f}")
     for point, error, untrimmed in zip(points, result.trimmed_errors, result.untrimmed_errors):
         name = tag(point.run.temp)
         print(f"freq_mhz_{name} = {point.freq_hz / 1e6:.6f}")
         print(f"chop_offset_pct_{name} = {100 * point.offset:.4f}")
+        print(f"settling_low_pct_{name} = {100 * point.low_drift:+.4f}")
+        print(f"settling_high_pct_{name} = {100 * point.high_drift:+.4f}")
         print(f"trimmed_c_{name} = {round(error, 4) + 0.0:.4f}")
         print(f"untrimmed_c_{name} = {round(untrimmed, 4) + 0.0:.4f}")
     print(f"fewest_periods = {min(point.counted for point in sweep.points.values())}")
+    drift, drift_run, drift_state = sweep.settling()
+    print(f"settling_pct = {100 * abs(drift):.4f}")
+    print(f"settling worst in {drift_run} with CHOP {drift_state}, {100 * drift:+.4f}% "
+          f"against a limit of {100 * timing.drift_limit:.4f}%")
     print(f"mismatch probe {probe}")
     print(f"probe_{tag(TEMPS[0])} = {sweep[runs[1].name].probe:.6e}")
     print(f"probe_{tag(TEMPS[-1])} = {sweep[runs[-1].name].probe:.6e}")
@@ -66,6 +75,9 @@ def main():
     print(f"cpu_s_per_period = {sweep.cpu_seconds / sweep.simulated_periods:.4f}")
     for note in sweep.notes:
         print(f"note: {note}")
+
+    # the figures above are printed first, so a state that had not settled still shows them
+    check_settled(sweep.points.values(), timing.drift_limit)
 
 
 if __name__ == "__main__":

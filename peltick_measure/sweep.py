@@ -38,24 +38,40 @@ class Timing:
     """How long each CHOP state runs: a settling time, then enough time for periods whole periods.
 
     Each run starts powered down, so its operating point is a real DC solution, and PWRUP rises
-    at powerup. The first state is counted from settle_start, 3.4 us after the edge against a
-    start-up of 2.1 us at slow; counting from 5.4 us moved no frequency by more than 0.007%.
+    at powerup. Start-up is slowest at ff, 1.9 V, high R and C and -40 C. There the OTA slews
+    NGATE on a starved tail for about 3 us, and the first period within 0.02% starts 5.2 us after
+    PWRUP (12 us a state, the tempco deck at crossing ff_1v9_rchigh). The first state is counted
+    from settle_start, 0.7 us later than that.
+
+    The toggle swaps the OTA and branch-source errors. VG moves by about 2.7 mV, overshoots by
+    under 0.1 mV and settles with a time constant of 0.15 to 0.27 us. Two periods counted from
+    the first edge 1.2 us after the toggle were within 0.017% of the final frequency at every
+    corner and crossing and in the slow samples of seed 7 (the same long runs), so settle_toggle
+    is 1.5 us.
 
     The counting time gives periods whole periods down to slowest times the design frequency.
-    A mismatch sample at slow and -40 C can run below that, so a state is still measured from
-    as few as least periods (down to about 0.47 times the design frequency). The first state stops
-    counting guard before the toggle, because the toggle can move an edge that it meets.
+    A mismatch sample at slow and -40 C can run below that in one CHOP state, so a state is still
+    measured from as few as least periods. The first state stops counting guard before the
+    toggle, because the toggle can move an edge that it meets.
+
+    Each counted state must have settled. Its frequency over the second half of its periods may
+    differ from that over the first half by at most drift_limit. Settled states read up to 0.03%
+    from the simulator's edge timing alone, both in windows of these lengths slid along the same
+    long runs and in the CI corners and samples, and longer windows did not lower that floor.
+    Counted from 3.5 us, the start-up read 2.15% at ff_1v9_rchigh and -0.09% at ss_1v9_rchigh,
+    both at -40 C.
     """
 
     powerup: float = 0.1e-6
-    settle_start: float = 3.5e-6
+    settle_start: float = 6.0e-6
     settle_toggle: float = 1.5e-6
-    periods: int = 2
-    least: int = 1
+    periods: int = 4
+    least: int = 2
     slowest: float = 0.7
     step: float = 5e-9
     edge: float = 1e-9
     guard: float = 20e-9
+    drift_limit: float = 5e-4
 
     def counting(self, temp):
         """Whole nanoseconds, so the deck holds the same times that the measurement expects."""
@@ -86,6 +102,8 @@ class Point:
     high_hz: float
     counted: int = 0
     probe: float = math.nan
+    low_drift: float = math.nan
+    high_drift: float = math.nan
 
     @property
     def freq_hz(self):
@@ -106,6 +124,43 @@ class Sweep:
 
     def __getitem__(self, name):
         return self.points[name]
+
+    def settling(self):
+        """The drift of largest size over every run and CHOP state, with its run name and state."""
+        return worst_drift(self.points.values())
+
+
+def worst_drift(points):
+    found = [(value, point.run.name, state) for point in points
+             for state, value in (("low", point.low_drift), ("high", point.high_drift))]
+    if not found:
+        raise MeasureError("no counted state to judge for settling")
+    if unknown := [f"{name} CHOP {state}" for value, name, state in found if not math.isfinite(value)]:
+        raise MeasureError(f"no settling figure for {', '.join(unknown)}")
+    return max(found, key=lambda item: abs(item[0]))
+
+
+def check_settled(points, limit):
+    """Raise unless every counted state drifts by at most limit (a share)."""
+    value, name, state = worst_drift(points)
+    if not abs(value) <= limit:
+        raise MeasureError(f"{name}: the frequency with CHOP {state} moved by {100 * value:+.4f}% from the first half "
+                           f"of its counted periods to the second, more than {100 * limit:.4f}%, so it had not settled")
+
+
+def drift(edges):
+    """Frequency over the last half of the periods between edges against that over the first half, as a share.
+
+    With an odd count the middle period belongs to neither half."""
+    edges = np.asarray(edges, dtype=float)
+    half = (len(edges) - 1) // 2
+    if half < 1:
+        raise MeasureError(f"{len(edges)} edges hold no two halves to compare")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be finite and rising")
+    first = half / (edges[half] - edges[0])
+    last = half / (edges[-1] - edges[-1 - half])
+    return 2 * (last - first) / (last + first)
 
 
 ANALOG = ("xdut vdd 0 pwrup chop osc peltick_analog",)
@@ -166,7 +221,7 @@ def _pulse(level, start, edge, bare=False):
 
 
 def measure(record, run, timing):
-    """Frequency in each CHOP state, each counted after its settling time."""
+    """Frequency and drift in each CHOP state, each counted after its settling time."""
     time, osc, chop = record.scale, record["osc"], record["chop"]
     stop = timing.stop(run.temp)
     if record.end < stop * (1 - 1e-6):
@@ -184,12 +239,16 @@ def measure(record, run, timing):
         raise MeasureError(f"{record.path.name}: CHOP rose at {rise:.4g} s, not at {timing.toggle(run.temp):.4g} s")
 
     windows = [(timing.settle_start, rise - timing.guard), (rise + timing.settle_toggle, record.end + 1e-12)]
+    freqs, drifts, counted = [], [], []
     try:
-        low, high = (signals.frequency(time, osc, level, start, stop, timing.least) for start, stop in windows)
+        for start, stop in windows:
+            freqs.append(signals.frequency(time, osc, level, start, stop, timing.least))
+            edges = signals.edges_in(time, osc, level, start, stop)
+            drifts.append(drift(edges))
+            counted.append(len(edges) - 1)
     except MeasureError as error:
         raise MeasureError(f"{record.path.name}: {error}") from None
-    counted = min(signals.count_rising(time, osc, level, start, stop) - 1 for start, stop in windows)
-    return Point(run, low, high, counted)
+    return Point(run, *freqs, min(counted), low_drift=drifts[0], high_drift=drifts[1])
 
 
 def check_log(text, runs):

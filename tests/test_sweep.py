@@ -1,3 +1,5 @@
+import dataclasses
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from peltick_measure import MeasureError, read_wrdata
-from peltick_measure.sweep import Run, Timing, check_log, deck, design_hz, measure, probes, simulate
+from peltick_measure.sweep import (Point, Run, Timing, check_log, check_settled, deck, design_hz, drift, measure,
+                                   probes, simulate, worst_drift)
 
 CASES = Path(__file__).resolve().parent / "cases"
 TIMING = Timing()
@@ -59,6 +62,7 @@ def test_timing_leaves_room_for_the_periods():
         assert counting * 1e9 == pytest.approx(round(counting * 1e9), abs=1e-6)
         assert TIMING.toggle(temp) - TIMING.settle_start == pytest.approx(counting)
     assert TIMING.stop(-40) > TIMING.stop(125)
+    assert TIMING.least >= 2 and TIMING.periods >= 2 * TIMING.least
 
 
 def test_deck_runs_each_temperature_in_order():
@@ -92,6 +96,8 @@ def test_each_chop_state_is_measured_after_settling(tmp_path):
     assert point.high_hz == pytest.approx(2.1e6, rel=1e-6)
     assert point.freq_hz == pytest.approx(2.05e6, rel=1e-6)
     assert point.offset == pytest.approx(0.1e6 / 2.05e6, rel=1e-5)
+    assert abs(point.low_drift) < 1e-6 and abs(point.high_drift) < 1e-6
+    check_settled([point], TIMING.drift_limit)
 
     swapped = write(tmp_path / "swapped.dat", oscillator(run, 2.1e6, 2.0e6, extra))
     point = measure(read_wrdata(swapped, ["osc", "chop"]), run, TIMING)
@@ -150,13 +156,17 @@ def test_missing_probe_fails():
 def test_simulate_an_ideal_oscillator(tmp_path):
     runs = [Run("trim", 27, 1.8), Run("at_m40c", -40, 1.7), Run("at_125c", 125, 1.7)]
     include = f'.include "{CASES / "ideal_analog.spice"}"'
-    sweep = simulate(tmp_path, runs, [include], probe="@r.xdut.rprobe[resistance]")
+    # The stand-in's edges have no time-step control, so a 1 ns step keeps them to a few ppm.
+    timing = dataclasses.replace(TIMING, step=1e-9)
+    sweep = simulate(tmp_path, runs, [include], timing, probe="@r.xdut.rprobe[resistance]")
     for run in runs:
         point = sweep[run.name]
         low = 3e6 * (1 + 0.005 * (run.temp - 27))
         assert point.low_hz == pytest.approx(low, rel=1e-4)
         assert point.high_hz == pytest.approx(1.01 * low, rel=1e-4)
         assert point.probe == 1e6
+        assert point.counted >= timing.periods
+    assert abs(sweep.settling()[0]) < 1e-5
     assert sweep.notes == []
     assert sweep.cpu_seconds > 0
     assert (tmp_path / "sweep.log").is_file()
@@ -166,3 +176,93 @@ def test_simulate_fails_on_a_broken_circuit(tmp_path):
     runs = [Run("trim", 27, 1.8)]
     with pytest.raises(MeasureError):
         simulate(tmp_path, runs, [f'.include "{tmp_path / "absent.spice"}"'])
+
+
+def edges_at(*spans):
+    """Rising edges for (periods, freq) spans, one after another from 0 s."""
+    edges = [0.0]
+    for periods, freq in spans:
+        edges += [edges[-1] + (index + 1) / freq for index in range(periods)]
+    return np.array(edges)
+
+
+def test_drift_compares_the_last_half_with_the_first():
+    assert drift(edges_at((3, 2.0e6), (3, 2.1e6))) == pytest.approx(0.1 / 2.05, rel=1e-9)
+    assert drift(edges_at((3, 2.1e6), (3, 2.0e6))) == pytest.approx(-0.1 / 2.05, rel=1e-9)
+    assert drift(edges_at((2, 2.0e6), (2, 2.0e6))) == pytest.approx(0, abs=1e-12)
+    # with an odd count the middle period is left out
+    assert drift(edges_at((2, 2.0e6), (1, 9e6), (2, 2.1e6))) == pytest.approx(0.1 / 2.05, rel=1e-9)
+    assert drift(edges_at((1, 3e6), (1, 3.3e6))) == pytest.approx(0.3 / 3.15, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[0.0, 1e-6], [0.0], [], [0.0, 1e-6, math.nan], [0.0, 2e-6, 1e-6, 3e-6],
+                                   [0.0, 1e-6, 1e-6]])
+def test_drift_needs_two_halves_of_rising_edges(edges):
+    with pytest.raises(MeasureError):
+        drift(edges)
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+@pytest.mark.parametrize("step", [1.004, 1 / 1.004])
+def test_a_drifting_state_fails_the_bound(tmp_path, state, step):
+    run = Run("at_m40c", -40, 1.8)
+    toggle = TIMING.toggle(-40)
+    start, stop = (TIMING.settle_start, toggle) if state == "low" else (toggle + TIMING.settle_toggle, TIMING.stop(-40))
+    middle = (start + stop) / 2
+    # the frequency steps by 0.4% halfway through the counted window
+    extra = [(middle, toggle if state == "low" else TIMING.stop(-40), 2.0e6 * step)]
+    if state == "low":
+        extra.append((toggle, TIMING.stop(-40), 2.0e6))
+    path = write(tmp_path / "drift.dat", oscillator(run, 2.0e6, 2.0e6, extra))
+    point = measure(read_wrdata(path, ["osc", "chop"]), run, TIMING)
+    moved, settled = (point.low_drift, point.high_drift) if state == "low" else (point.high_drift, point.low_drift)
+    assert 0.002 < abs(moved) < 0.0041
+    assert math.copysign(1, moved) == math.copysign(1, step - 1)
+    assert abs(settled) < 1e-6
+    assert worst_drift([point]) == (moved, "at_m40c", state)
+    with pytest.raises(MeasureError, match=f"CHOP {state}"):
+        check_settled([point], TIMING.drift_limit)
+
+
+def point_with(name, low, high):
+    return Point(Run(name, 27, 1.8), 3e6, 3e6, 4, low_drift=low, high_drift=high)
+
+
+def test_the_worst_drift_is_picked_in_either_order():
+    small, large = point_with("at_27c", 1e-4, -2e-4), point_with("at_m40c", -1e-5, 6e-4)
+    assert worst_drift([small, large]) == (6e-4, "at_m40c", "high")
+    assert worst_drift([large, small]) == (6e-4, "at_m40c", "high")
+    # size, not sign, decides
+    negative = point_with("at_125c", -7e-4, 1e-5)
+    assert worst_drift([large, negative]) == (-7e-4, "at_125c", "low")
+    assert worst_drift([negative, large]) == (-7e-4, "at_125c", "low")
+    assert worst_drift([point_with("trim", 3e-4, -1e-4)]) == (3e-4, "trim", "low")
+    assert worst_drift([point_with("trim", 1e-4, -3e-4)]) == (-3e-4, "trim", "high")
+
+
+def test_the_bound_is_a_share():
+    limit = TIMING.drift_limit
+    check_settled([point_with("trim", 0.9 * limit, -0.9 * limit)], limit)
+    for low, high in ((1.1 * limit, 0.0), (0.0, -1.1 * limit), (2 * limit, 2 * limit)):
+        with pytest.raises(MeasureError):
+            check_settled([point_with("trim", low, high)], limit)
+
+
+@pytest.mark.parametrize("drifts", [(math.nan, 0.0), (0.0, math.nan), (math.inf, 0.0)])
+def test_a_missing_drift_fails(drifts):
+    with pytest.raises(MeasureError):
+        check_settled([point_with("at_27c", 0.0, 0.0), point_with("trim", *drifts)], TIMING.drift_limit)
+
+
+def test_no_points_fail():
+    with pytest.raises(MeasureError):
+        check_settled([], TIMING.drift_limit)
+
+
+def test_a_garbled_record_fails(tmp_path):
+    run = Run("at_27c", 27, 1.8)
+    columns = oscillator(run, 3e6, 3e6)
+    columns["v(osc)"][len(columns["v(osc)"]) // 2] = math.nan
+    path = write(tmp_path / "garbled.dat", columns)
+    with pytest.raises(MeasureError):
+        measure(read_wrdata(path, ["osc", "chop"]), run, TIMING)

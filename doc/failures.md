@@ -91,3 +91,6 @@ A TESTEN low of one CLK period left the FSM in TEST_EXIT with PWRUP high, GATE d
 
 ## OSC domain cleared in every IDLE
 A first version of that fix held the OSC domain in its clear whenever the FSM was idle. A conversion that saw TESTEN at the end of its window passes through IDLE on its way into test mode, and the clear restarted the TESTOUT divider there, so the logic bench saw TESTOUT periods of 24 to 27 OSC edges. Fix: only TEST_CLEAR clears the OSC domain.
+
+## Tempco counted a start-up that had not settled
+At ff, 1.9 V with high resistors and capacitors and -40 C, tempco read a CHOP split of 0.96% that was no split at all: the CHOP-low state, counted from 3.5 us after PWRUP over one or two periods, was still starting up. The start-up kick leaves VG about 155 mV high, the OTA's tail copies the still low branch current and slews NGATE across Cc at 25 to 40 mV/us for about 3.3 us, and the first period within 0.02% of the final frequency starts 5.2 us after PWRUP. That point's error after trim read -1.46 C instead of -0.65 C, and nothing in the bench could show it. Fix: every counted state now compares the frequency over the second half of its periods with the first half and fails the run beyond 0.05% (a settled state reads up to 0.030% from the simulator's edge timing alone). The first state is counted from 6 us, four periods a state, down to two for a slow mismatch sample. The old timing reads 2.15% at that crossing and fails.
