@@ -7,11 +7,11 @@ out=build/crossings
 rm -rf "$out"
 mkdir -p "$out"
 
-signoff sim review/crossings.toml tempco -j 6 --samples 0 --out "$out/tempco" \
-    --corner ff_1v7_rclow,ff_1v7_rchigh,ss_1v9_rchigh,ss_1v7_rclow,tt_rclow,tt_rchigh > "$out/tempco.txt" 2>&1
+signoff sim review/crossings.toml tempco -j 7 --samples 0 --out "$out/tempco" \
+    --corner ff_1v7_rclow,ff_1v7_rchigh,ff_1v9_rchigh,ss_1v9_rchigh,ss_1v7_rclow,tt_rclow,tt_rchigh > "$out/tempco.txt" 2>&1
 for bench in comp startup loop; do
-    signoff sim review/crossings.toml "$bench" -j 2 --samples 0 --out "$out/$bench" \
-        --corner ss_hot_1v7,ff_cold_1v9 > "$out/$bench.txt" 2>&1
+    signoff sim review/crossings.toml "$bench" -j 3 --samples 0 --out "$out/$bench" \
+        --corner ss_hot_1v7,ff_cold_1v9,ff_cold_1v9_rchigh > "$out/$bench.txt" 2>&1
 done
 
 for bench in tempco comp startup loop; do

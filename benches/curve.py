@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from peltick_measure import MeasureError, fit_curve, save_curve
-from peltick_measure.sweep import Run, simulate
+from peltick_measure.sweep import Run, Timing, check_settled, simulate, worst_drift
 
 # off the tempco temperatures except at the ends, so the tempco check falls between nodes
 TEMPS = (-40, -28, -18, 0, 18, 35, 53, 62, 80, 90, 108, 117, 125)
@@ -67,6 +67,9 @@ def main():
     print(f"ngspice CPU {cpu:.1f} s, {cpu / len(runs):.2f} s per temperature, {cpu / periods:.4f} s per period")
     for note in sorted({note for sweep in sweeps for note in sweep.notes}):
         print(f"note: {note}")
+    drift, run, state = worst_drift(points)
+    print(f"settling worst in {run} with CHOP {state}, {100 * drift:+.4f}%")
+    check_settled(points, Timing().drift_limit)
 
     temps = [point.run.temp for point in points]
     freqs = [point.freq_hz for point in points]
