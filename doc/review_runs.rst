@@ -9,6 +9,55 @@ Runs on the "extracted core" simulate peltick_bgr as Magic extracted it from
 peltick_ramp on their schematics. "3f3d865 schematic" is the netlists of that commit with the
 estimated wire loads that the same commit removed.
 
+Crossings on the signed-off circuit (D5)
+----------------------------------------
+
+``make crossings`` on 7eb44c5 (the circuit of b427d3c, the settled-state tempco timing and the
+typical curve made again with it), nominal. tempco trims at 27 C and 1.8 V and reads at the
+crossing's supply; each figure is the error after trim at that temperature, in C, and the
+last column is the largest drift of a counted state (all far inside the 0.05% bound).
+
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+crossing                    -40 C  -10 C  10 C   27 C   45 C   70 C   100 C  125 C  worst  settling
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+ff, 1.7 V, res, cap low     +0.35  +0.23  -0.02  -0.24  -0.39  -0.57  -0.85  -1.17  1.17   0.016%
+ff, 1.7 V, res, cap high    -0.94  -1.00  -0.74  -0.32  +0.21  +0.88  +1.47  +1.73  1.73   0.023%
+ff, 1.9 V, res, cap high    -0.65  -0.58  -0.15  +0.37  +0.89  +1.48  +1.95  +2.12  2.12   0.012%
+ss, 1.9 V, res, cap high    +0.07  +0.11  +0.17  +0.21  +0.31  +0.44  +0.65  +0.86  0.86   0.009%
+ss, 1.7 V, res, cap low     +0.18  +0.11  -0.01  -0.18  -0.29  -0.52  -0.84  -1.14  1.14   0.017%
+tt, res, cap low            +0.39  +0.25  +0.10  0.00   -0.15  -0.36  -0.65  -0.95  0.95   0.007%
+tt, res, cap high           -0.40  -0.21  -0.12  0.00   +0.11  +0.28  +0.49  +0.65  0.65   0.010%
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+
+Every crossing is inside the specification's 5 C. The 2 C stretch goal is missed at ff, 1.9 V
+with high passives (2.12 C at 125 C), and the design's own 1 C aim at four crossings. Both
+fast crossings with high passives rotate the curve the other way from the low-passive ones,
+and ff at 1.7 V with high passives has grown from 0.51 C on 10eecf6 to 1.73 C. It was not run
+on 5a0dfb2, whose one-shot reset was judged at the low-passive crossings only, so which change
+since 10eecf6 moved it has not been run apart. The old timing
+read the ff, 1.9 V, high-passive point at -40 C as -1.46 C, because its CHOP-low state was
+still starting up (design failures). Each crossing took 86 to 133 CPU seconds.
+
+The short benches at the other crossings, on the same commit:
+
+==============================  ==============  ==============  ==========================
+bench                           ss, 1.7 V,      ff, 1.9 V,      ff, 1.9 V, -40 C,
+                                125 C, high     -40 C, low      res, cap high
+==============================  ==============  ==============  ==========================
+comparator delay                3.70 ns         3.05 ns         3.53 ns
+start-up, nominal               1.59 us         2.15 us         4.03 us
+start-up, 40 mismatch samples   not run         not run         2.29 to 7.04 us
+phase margin                    70.6 deg        62.2 deg        71.1 deg
+==============================  ==============  ==============  ==========================
+
+The last column is the start-up case that the settled-state check found in tempco. There the
+start-up kick leaves VG about 155 mV high, and the OTA's tail, a copy of the still low branch
+current, slews NGATE across Cc for about 3.3 us. With mismatch (``signoff sim
+review/crossings.toml startup --corner ff_cold_1v9_rchigh``, 10 samples of seed 3 and 30 of
+seed 4) 8 of the 30 samples of seed 4 miss the specification's 5 us (5.05 to 7.04 us), and the
+worst of seed 3 is 4.72 us. The three corners of CI meet the row with margin (2.07 us at slow).
+This crossing stays open in ``signoff/pending`` until the start-up is mended.
+
 One conversion against the settled frequency (D5)
 -------------------------------------------------
 
@@ -115,20 +164,22 @@ takes about 3.5 minutes of wall time on two threads.
 Reading error over temperature (records)
 ----------------------------------------
 
-``make records`` runs ``review/linearity.py`` at each corner (run on 74b57c8). It simulates the
+``make records`` runs ``review/linearity.py`` at each corner (run on 7eb44c5, with the typical
+curve and the settled-state timing of that commit; the first run, on 74b57c8, is in the last
+two columns). It simulates the
 leaves at eight temperatures and at 27 C and 1.8 V, fits each model constant as a cubic in
 temperature, and trims the way the datasheet says: four test-mode GATE windows of 0.5 ms at
 27 C and 1.8 V, two in each CHOP state, through the model with the RTL. It then reads one
 conversion at every degree from -40 to 125 C through the typical curve.
 
-======  =============  ===========  ============  ===========  ==============  ==================
-corner  one reading    settled      tester trim   COUNT at     C a count at    model at the nodes
-                                                  -40 / 125 C  -40 / 125 C
-======  =============  ===========  ============  ===========  ==============  ==================
-tt      1.25 C         0.15 C       0.020 C       115 / 279    1.47 / 0.68 C   0.51%
-slow    1.88 C         0.49 C       0.010 C       91 / 221     1.85 / 0.85 C   0.26%
-fast    1.65 C         0.76 C       -0.003 C      151 / 363    1.12 / 0.52 C   0.42%
-======  =============  ===========  ============  ===========  ==============  ==================
+======  ===========  =======  ===========  ===========  =============  ==========  ===========  ===========
+corner  one reading  settled  tester trim  COUNT at     C a count at   model at    one reading  settled
+                                           -40 / 125 C  -40 / 125 C    the nodes   on 74b57c8   on 74b57c8
+======  ===========  =======  ===========  ===========  =============  ==========  ===========  ===========
+tt      1.25 C       0.12 C   0.019 C      115 / 279    1.47 / 0.68 C  0.21%       1.25 C       0.15 C
+slow    1.84 C       0.52 C   0.055 C      91 / 221     1.85 / 0.85 C  0.26%       1.88 C       0.49 C
+fast    1.27 C       0.76 C   -0.024 C     152 / 363    1.12 / 0.52 C  0.45%       1.65 C       0.76 C
+======  ===========  =======  ===========  ===========  =============  ==========  ===========  ===========
 
 Every figure is inside the specification's 5 C, and one reading stays inside the 2 C stretch
 goal too. "Tester trim" is the error that the four GATE windows leave at 27 C against a trim

@@ -94,3 +94,6 @@ A first version of that fix held the OSC domain in its clear whenever the FSM wa
 
 ## Tempco counted a start-up that had not settled
 At ff, 1.9 V with high resistors and capacitors and -40 C, tempco read a CHOP split of 0.96% that was no split at all: the CHOP-low state, counted from 3.5 us after PWRUP over one or two periods, was still starting up. The start-up kick leaves VG about 155 mV high, the OTA's tail copies the still low branch current and slews NGATE across Cc at 25 to 40 mV/us for about 3.3 us, and the first period within 0.02% of the final frequency starts 5.2 us after PWRUP. That point's error after trim read -1.46 C instead of -0.65 C, and nothing in the bench could show it. Fix: every counted state now compares the frequency over the second half of its periods with the first half and fails the run beyond 0.05% (a settled state reads up to 0.030% from the simulator's edge timing alone). The first state is counted from 6 us, four periods a state, down to two for a slow mismatch sample. The old timing reads 2.15% at that crossing and fails.
+
+## Start-up over 5 us at a cold fast crossing
+The settled-state check led to the start-up bench at ff, 1.9 V, -40 C with high resistors and capacitors, a crossing outside CI. Nominal start-up there is 4.03 us, and 8 of 30 mismatch samples take 5.05 to 7.04 us, past the specification's 5 us. The cause is the slew above: the OTA's tail current is a copy of the branch current that it is still raising, so NGATE climbs across the 5 pF Cc slowly. No fix yet. The case stands in `signoff/pending` until the start-up is mended, and CI's three corners still meet the row (2.07 us at slow).
