@@ -35,6 +35,18 @@ ROWS = {
     "flow_violations": ("routed logic, routing and antenna violations", "routed logic"),
 }
 
+# Rows judged at one corner, whose benches also print the figure at the other two. The osc bench
+# runs at each corner's own temperature, so the frequency at 27 C comes from the tempco bench there.
+OTHER_CORNERS = {
+    "frequency_27c": ("tempco", "freq_mhz_27c"),
+    "idle_current": ("osc", "idle_na"),
+    "active_current": ("osc", "active_ua"),
+}
+
+# analog part powered for 3.5 CLK periods a conversion
+POWERED_S = 3.5 / 32768.0
+SUPPLY = {"tt": 1.8, "slow": 1.7, "fast": 1.9}
+
 
 def read_values(run):
     path = run / "spec" / "values.csv"
@@ -95,23 +107,53 @@ def readme_table(values, specs, label):
     return "\n".join(lines)
 
 
-def datasheet_table(values, specs, label, records):
+def bench_figure(run, bench, corner, figure):
+    """A figure that a bench printed at a corner's nominal run, from that run's log."""
+    folder = run / "spec" / bench / corner
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if not logs:
+        raise SystemExit(f"results: {folder} holds no log")
+    found = re.findall(rf"^{figure}\s*=\s*(\S+)$", logs[0].read_text(), re.M)
+    if len(found) != 1:
+        raise SystemExit(f"results: {logs[0]} prints {figure} {len(found)} times, not once")
+    return float(found[0])
+
+
+def spanned(run, name, entries):
+    """A row's figures at the three corners, taken from the bench logs where the row is judged at one."""
+    corners = by_corner(entries)
+    if name in OTHER_CORNERS:
+        bench, figure = OTHER_CORNERS[name]
+        for corner in CORNERS:
+            corners.setdefault(corner, [bench_figure(run, bench, corner, figure)])
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing and not name.startswith(("flow_", "logic_")):
+        raise SystemExit(f"results: row {name} has no figure at {', '.join(missing)}")
+    return corners
+
+
+def datasheet_table(run, values, label, records):
     lines = ["| parameter | min | typ | max | unit | source |", "|---|---|---|---|---|---|"]
     for name, (title, source) in ROWS.items():
         if name not in values or name.startswith(("flow_", "logic_")):
             continue
-        entries = values[name]
-        numbers = [value for _, value, _ in entries]
-        typical = [value for where, value, _ in entries if where == "tt"]
-        lines.append(f"| {title} | {number(min(numbers))} | {number(typical[0]) if typical else ''} | "
-                     f"{number(max(numbers))} | {entries[0][2]} | {source} |")
+        corners = spanned(run, name, values[name])
+        numbers = [value for found in corners.values() for value in found]
+        typical = corners["tt"][0] if len(corners["tt"]) == 1 else None
+        lines.append(f"| {title} | {number(min(numbers))} | {number(typical) if typical is not None else ''} | "
+                     f"{number(max(numbers))} | {values[name][0][2]} | {source} |")
+        if name == "active_current":
+            energy = {corner: corners[corner][0] * 1e-6 * SUPPLY[corner] * POWERED_S * 1e9 for corner in CORNERS}
+            lines.append(f"| energy a conversion, analog part | {number(min(energy.values()))} | {number(energy['tt'])} | "
+                         f"{number(max(energy.values()))} | nJ | {source} |")
     for title, key, unit in (("reading error after the tester's trim, one conversion", "reading_error_c", "C"),
                              ("settled error after the tester's trim", "settled_error_c", "C")):
         figures = {corner: records[corner][key] for corner in CORNERS}
-        lines.append(f"| {title} | | {figures['tt']:.2f} | {max(figures.values()):.2f} | {unit} | model |")
+        lines.append(f"| {title} | {min(figures.values()):.2f} | {figures['tt']:.2f} | {max(figures.values()):.2f} | "
+                     f"{unit} | model |")
     lines.append("")
     lines.append(f"Every row but the last two is from {label}; the last two are worst absolute values over "
-                 f"-40 to 125 C in 1 C steps from {records['label']}.")
+                 f"-40 to 125 C in 1 C steps at each corner, from {records['label']}.")
     return "\n".join(lines)
 
 
@@ -146,7 +188,7 @@ def main():
     values, specs = read_values(args.signoff), limits()
     records = read_records(args.records, args.records_label)
     replace(ROOT / "README.md", "results", readme_table(values, specs, args.label))
-    replace(ROOT / "doc" / "datasheet.md", "electrical", datasheet_table(values, specs, args.label, records))
+    replace(ROOT / "doc" / "datasheet.md", "electrical", datasheet_table(args.signoff, values, args.label, records))
 
 
 if __name__ == "__main__":
