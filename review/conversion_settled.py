@@ -2,7 +2,6 @@
 """One conversion's COUNT against the settled frequencies of its two CHOP states, from the same run."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from peltick_measure import MeasureError, frequency, last_edge, load_curve, read_wrdata, value_at
+from peltick_measure.environment import setting
 from peltick_measure.count import BITS, CLOCK_HZ, read_count
 
 # the settled part of each CHOP state, as shares of its clock period
@@ -74,11 +74,7 @@ def measure(record, vdd, temp, curve):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", "").strip()
-    vdd = os.environ.get("SIGNOFF_VDD", "").strip()
-    temp = os.environ.get("SIGNOFF_TEMP", "").strip()
-    if not (folder and vdd and temp):
-        raise MeasureError("SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+    folder, vdd, temp = (setting(f"SIGNOFF_{key}") for key in ("DIR", "VDD", "TEMP"))
     vdd, temp = float(vdd), float(temp)
     if not (math.isfinite(vdd) and vdd > 0 and math.isfinite(temp)):
         raise MeasureError(f"cannot measure at {vdd} V and {temp} C")

@@ -6,7 +6,6 @@ the window weighting below stands in for the conversion's own sampling.
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -18,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from peltick_measure import MeasureError, load_curve, read_wrdata
+from peltick_measure.environment import setting
 
 CLOCK_HZ = 32768.0
 BOLTZMANN = 1.380649e-23
@@ -164,11 +164,7 @@ def estimate(folder, vdd, temp, curve):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", "").strip()
-    vdd = os.environ.get("SIGNOFF_VDD", "").strip()
-    temp = os.environ.get("SIGNOFF_TEMP", "").strip()
-    if not (folder and vdd and temp):
-        raise MeasureError("SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP must be set")
+    folder, vdd, temp = (setting(f"SIGNOFF_{key}") for key in ("DIR", "VDD", "TEMP"))
     curve, _, _, _ = load_curve(ROOT / "model" / "typical_curve.csv")
     for name, value in estimate(folder, float(vdd), float(temp), curve).items():
         if not math.isfinite(value):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waveforms import VDD, step, write
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "review"))
@@ -16,28 +17,8 @@ from conversion_table import TableError, worst  # noqa: E402
 
 from peltick_measure import MeasureError, load_curve  # noqa: E402
 
-VDD = 1.8
 CLOCK = 1 / 32768
 START = 20e-6
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def level(time, edges, high=VDD):
-    """A logic level that toggles at each edge, starting low, with 1 ns ramps."""
-    points = [(0.0, 0.0)]
-    state = 0.0
-    for edge in edges:
-        points += [(edge - 0.5e-9, state), (edge + 0.5e-9, high - state)]
-        state = high - state
-    points.append((time[-1], state))
-    return np.interp(time, *zip(*points))
 
 
 def oscillator(high_hz, low_hz, phase=0.3):
@@ -56,8 +37,8 @@ def conversion_case(folder, high_hz, low_hz, count, drop=None):
     stop = START + 2 * CLOCK + 3e-6
     marks = np.concatenate([[edge - 0.5e-9, edge + 0.5e-9] for edge in edges])
     time = np.union1d(np.linspace(0, stop, 20001), marks[marks < stop])
-    columns = {"time": time, "osc": level(time, edges), "chop": level(time, [START, START + CLOCK]),
-               "done": level(time, [START + 2 * CLOCK + 1e-6])}
+    columns = {"time": time, "osc": step(time, edges), "chop": step(time, [START, START + CLOCK]),
+               "done": step(time, [START + 2 * CLOCK + 1e-6])}
     for bit in range(12):
         columns[f"count{bit}"] = np.full_like(time, VDD * ((count >> bit) & 1))
     if drop:

@@ -7,18 +7,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waveforms import VDD, step, write
 
 ROOT = Path(__file__).resolve().parent.parent
-VDD = 1.8
 CLOCK = 1 / 32768
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def post(script, folder, *arguments, vdd=VDD):
@@ -27,17 +19,6 @@ def post(script, folder, *arguments, vdd=VDD):
                           env=environment, capture_output=True, text=True)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done.returncode, figures
-
-
-def step(time, edges, high=VDD):
-    """A logic level that toggles at each time in edges, starting low, with 1 ns ramps."""
-    points = [(0.0, 0.0)]
-    level = 0.0
-    for edge in edges:
-        points += [(edge - 0.5e-9, level), (edge + 0.5e-9, high - level)]
-        level = high - level
-    points.append((time[-1], level))
-    return np.interp(time, *zip(*points))
 
 
 # start-up
