@@ -61,13 +61,14 @@ has none) and the bench or run that covers it. The figures of the runs are in
      - major
      - A linear table evaluated only at its own nodes hides interpolation error (about
        1.3 C at 105 C).
-     - The typical curve is a polynomial of ln f fitted to fifteen typical temperatures,
-       none of which is a tempco temperature except 27 C.
+     - The typical curve is a cubic in T of ln f/f(27 C), fitted to thirteen typical
+       temperatures. Only -40 and 125 C are also tempco temperatures, and 27 C is not a fit
+       point, so tempco at tt reads the curve between its nodes.
      - tempco at tt prints the fit residual; ``make records`` reads the model in 1 C steps.
    * - R7
      - major
-     - At slow and -40 C one count is 1.6 C, which the trim_error row (from settled
-       frequency) cannot see.
+     - At slow and -40 C one count is 1.85 C (``make records``), which the trim_error row
+       (from settled frequency) cannot see.
      - The analog error budget is held to 3.5 C. S1 below changes how the reading is
        averaged.
      - conversion at slow; ``make records`` gives the reading error with COUNT quantisation
@@ -202,3 +203,67 @@ branch. The figures are in ``doc/review_runs.rst``.
      - Each temperature starts powered down with a real PWRUP edge through the kit buffer, and a
        fallback now fails the run. Both count decks include ``benches/macro.spice``.
      - tempco at every corner; the sweep's pytest cases.
+
+Review of the signed-off circuit
+--------------------------------
+
+The circuit that first ended ``SIGNOFF PASS`` in both configurations was read again as a chip
+team would receive it: netlists, waveforms and mismatch runs, the datasheet against the RTL,
+the logic in Icarus, and crossings that CI does not run. No circuit fault broke a row. The
+cases below are what a new user, a tester or an integrator would have met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - major
+     - ``make conversion``, the README's first command, stopped on a fresh clone because it
+       did not build the extracted core that its bench simulates.
+     - The target depends on the layout and its extraction.
+     - ``.ci/run`` runs ``make conversion`` on the clean checkout before ``make test``.
+   * - D2
+     - major
+     - TESTEN low for under about three CLK periods and then high again left the FSM in
+       TEST_EXIT with PWRUP on, GATE disarmed and DONE low for as long as TESTEN stayed
+       high, and a stopped OSC left only RESETN to end the exit.
+     - TEST_EXIT returns to TEST_SETTLE when TESTEN is seen high again. After four CLK
+       periods without the OSC domain going quiet, TEST_CLEAR clears that domain (COUNT
+       aside) with PWRUP still high, so PWRUP falls within 8 CLK periods of TESTEN.
+     - logic_bench: TESTEN low for 0.5, 1, 2, 3 and 4 CLK periods, each followed by two GATE
+       windows that must give results, and OSC stopped in test mode, which must reach IDLE
+       within 8 CLK periods (55 failures on the old RTL, none now); the flow rows on the new
+       RTL.
+   * - D4
+     - major
+     - tempco counted each CHOP state over one or two periods from 3.5 us after PWRUP and
+       1.5 us after the toggle, and nothing showed that the frequency had settled. At ff,
+       1.9 V, high passives and -40 C the CHOP-low state was still starting up, which read as
+       a 0.96% CHOP split and moved that point's error after trim from -0.65 to -1.46 C.
+     - Every counted state compares its frequency over the second half of its periods with
+       the first half and fails the run beyond 0.05%, with the worst printed as
+       settling_pct. The first state is counted from 6 us (that crossing settles by 5.2 us),
+       four periods a state.
+     - settling_pct in every tempco run of CI (worst 0.030% in CI, b23f577); pytest cases
+       with drifting and settled records in both orders; ``make crossings``, where the old
+       timing reads 2.15% and fails.
+   * - D5
+     - major
+     - The datasheet gave one-corner figures as minimum and maximum, let a tester trim from
+       TESTOUT, left DONE's domains, the sampling of COUNT, START, CLK, RESETN and the test-mode
+       exit unstated, had no noise, insertion or CLK term in its budget, and carried stale
+       lines (one count at slow, the model's defaults, the curve's points, the bridge
+       threshold, the PWRUP edge in the count decks, the crossings of 5a0dfb2).
+     - The electrical table spans the three corners in every row, from the benches that print
+       each figure; the pins, timing, trim and budget sections say what a chip team needs; the
+       budget gains a measured conversion term, a noise estimate, the insertion temperature
+       and CLK; the layout picture has a scale bar, part outlines and the drawn area.
+     - ``doc/results.py`` from the CI run; ``make conversions`` (ten conversions, within one
+       count, settling up to 0.134 counts); ``make noise`` (0.041 to 0.060 counts sigma);
+       ``make crossings`` on 7eb44c5, which also found start-up at ff, 1.9 V, -40 C with high
+       passives over 5 us in mismatch samples (pending).

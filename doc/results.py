@@ -107,39 +107,42 @@ def readme_table(values, specs, label):
     return "\n".join(lines)
 
 
-def bench_figure(run, bench, corner, figure):
-    """A figure that a bench printed at a corner's nominal run, from that run's log."""
-    folder = run / "spec" / bench / corner
-    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+def bench_figure(runs, bench, corner, figure):
+    """A figure that a bench printed at a corner's nominal run, from the first run folder that ran it there."""
+    folders = [run / "spec" / bench / corner for run in runs]
+    logs = [folder / name for folder in folders for name in ("command.log", "run.log") if (folder / name).is_file()]
     if not logs:
-        raise SystemExit(f"results: {folder} holds no log")
+        raise SystemExit(f"results: none of {', '.join(map(str, folders))} holds a log")
     found = re.findall(rf"^{figure}\s*=\s*(\S+)$", logs[0].read_text(), re.M)
     if len(found) != 1:
         raise SystemExit(f"results: {logs[0]} prints {figure} {len(found)} times, not once")
     return float(found[0])
 
 
-def spanned(run, name, entries):
+def spanned(runs, name, entries):
     """A row's figures at the three corners, taken from the bench logs where the row is judged at one."""
     corners = by_corner(entries)
     if name in OTHER_CORNERS:
         bench, figure = OTHER_CORNERS[name]
         for corner in CORNERS:
-            corners.setdefault(corner, [bench_figure(run, bench, corner, figure)])
+            corners.setdefault(corner, [bench_figure(runs, bench, corner, figure)])
     missing = [corner for corner in CORNERS if corner not in corners]
     if missing and not name.startswith(("flow_", "logic_")):
         raise SystemExit(f"results: row {name} has no figure at {', '.join(missing)}")
     return corners
 
 
-def datasheet_table(run, values, label, records):
+def datasheet_table(runs, values, specs, label, records, corners_label):
     lines = ["| parameter | min | typ | max | unit | source |", "|---|---|---|---|---|---|"]
     for name, (title, source) in ROWS.items():
         if name not in values or name.startswith(("flow_", "logic_")):
             continue
-        corners = spanned(run, name, values[name])
+        corners = spanned(runs, name, values[name])
         numbers = [value for found in corners.values() for value in found]
-        typical = corners["tt"][0] if len(corners["tt"]) == 1 else None
+
+        # typical: the nominal tt figure, the worse one where the row prints two (both CHOP states)
+        nominal = corners["tt"] if name in OTHER_CORNERS else [value for where, value, _ in values[name] if where == "tt"]
+        typical = (min(nominal) if "min" in specs[name] else max(nominal)) if nominal else None
         lines.append(f"| {title} | {number(min(numbers))} | {number(typical) if typical is not None else ''} | "
                      f"{number(max(numbers))} | {values[name][0][2]} | {source} |")
         if name == "active_current":
@@ -153,7 +156,9 @@ def datasheet_table(run, values, label, records):
                      f"{unit} | model |")
     lines.append("")
     lines.append(f"Every row but the last two is from {label}; the last two are worst absolute values over "
-                 f"-40 to 125 C in 1 C steps at each corner, from {records['label']}.")
+                 f"-40 to 125 C in 1 C steps at each corner, from {records['label']}. The sign-off runs the "
+                 f"oscillator bench only at tt and fast, so both currents and the energy at slow are from "
+                 f"{corners_label}.")
     return "\n".join(lines)
 
 
@@ -184,11 +189,16 @@ def main():
     parser.add_argument("--label", required=True, help="the run that made its figures, such as 'CI, abc1234'")
     parser.add_argument("--records", type=Path, required=True, help="the run folder of make records")
     parser.add_argument("--records-label", required=True)
+    parser.add_argument("--corners", type=Path, required=True,
+                        help="a signoff sim folder of the oscillator bench at tt, slow and fast, for the corners "
+                             "that the sign-off does not run it at")
+    parser.add_argument("--corners-label", required=True)
     args = parser.parse_args()
     values, specs = read_values(args.signoff), limits()
     records = read_records(args.records, args.records_label)
     replace(ROOT / "README.md", "results", readme_table(values, specs, args.label))
-    replace(ROOT / "doc" / "datasheet.md", "electrical", datasheet_table(args.signoff, values, args.label, records))
+    replace(ROOT / "doc" / "datasheet.md", "electrical",
+            datasheet_table([args.signoff, args.corners], values, specs, args.label, records, args.corners_label))
 
 
 if __name__ == "__main__":

@@ -159,7 +159,9 @@ The flow script takes peltick_ctrl through the stock OpenROAD flow on sky130hd w
 was 77.14 ns (slow; 79.15 ns fast), its worst hold slack 0.109 ns (fast; 0.153 ns slow), both
 on reset removal checks of the OSC reset pipe, and the routed design had no routing or
 antenna violations. OSC is constrained at 10 MHz, against 5.95 MHz at fast and 125 C. One run
-takes about 3.5 minutes of wall time on two threads.
+takes about 3.5 minutes of wall time on two threads. With the test-mode exit of 78ac1b3
+(TEST_CLEAR and its OSC-side clear) the CI run of b23f577 gave 77.163 ns of setup slack, 0.095 ns
+of hold slack and no violations.
 
 Reading error over temperature (records)
 ----------------------------------------
@@ -195,6 +197,15 @@ and the tester's trim at the corner's process.
 
 CPU time
 --------
+
+The CI run of b23f577 (``bash .ci/run`` on a clean clone, empty HOME, 8 cores, the README's
+first command and then ``make test``) took 17 min 26 s of wall time and 87 CPU minutes, and
+ended ``SIGNOFF PASS`` for both configurations. The 33 tempco points took 72 to 137 CPU seconds
+each and 54 CPU minutes in all, with the settled-state timing (6 us before the first state,
+four periods a state). The same timing took a tempco point at tt from 74 to 95 to 101 CPU
+seconds in runs outside CI on one host, so it costs about a third more than the old timing. The
+planted faults took 92 s, and the first command 2 min 36 s before ``make test``. On a two-core
+machine the same work would take about 45 minutes of wall time.
 
 The CI run of 74b57c8 took 41 min 19 s of wall time and 247 CPU minutes on 8 cores, against
 the 30 minute aim. Signoff started the benches in the order of the specification's rows, so

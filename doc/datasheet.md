@@ -6,8 +6,8 @@ a comparator resets the capacitor, and so the oscillator runs faster as the die 
 control logic powers the analog part for one reference-clock period of settling, counts
 oscillator edges over the next two periods and powers down again, so no analog branch draws
 current between readings. The bandgap's OTA and branch sources are chopped between the two
-count periods, which averages their offsets out of COUNT. One conversion gives a 12-bit COUNT
-of about 167 at 27 C (typical, CI, 74b57c8). A production tester stores one gain factor for each part, and the
+count periods, which averages their offsets out of COUNT to first order. One conversion gives a 12-bit COUNT
+of about 167 at 27 C (typical, CI, b23f577). A production tester stores one gain factor for each part, and the
 temperature is read through a fixed typical curve.
 
 ```
@@ -29,15 +29,24 @@ temperature is read through a fixed typical curve.
 | VDD | supply | | 1.7 to 1.9 V, one supply for the analog part and the logic |
 | VSS | supply | | ground |
 | CLK | input | CLK | 32.768 kHz reference clock; it must run through every conversion |
-| RESETN | input | asynchronous | reset, active low; clears the logic and powers the analog part down at once |
-| START | input | asynchronous | a rising edge requests one conversion (pulses of 1 us are simulated) |
+| RESETN | input | asynchronous | reset, active low; clears the logic and powers the analog part down at once; must be held low while VDD ramps up |
+| START | input | asynchronous | a rising edge requests one conversion; START clocks a flip-flop, so it must be glitch-free (pulses of 1 us are simulated) |
 | TESTEN | input | asynchronous | test mode: the analog part stays on and GATE sets the count window |
 | GATE | input | asynchronous | count window in test mode; ignored otherwise |
 | COUNT[11:0] | output | OSC | last result, valid while DONE is high; saturates at 4095 |
-| DONE | output | CLK and OSC | high from the end of a conversion (or of a test window) until the next START edge (or GATE rise) |
-| TESTOUT | output | OSC | oscillator divided by 16 in test mode, low otherwise |
+| DONE | output | CLK, OSC and START | high from the end of a conversion (or of a test window) until the next START edge (or GATE rise, or TESTEN falling) |
+| TESTOUT | output | OSC | oscillator divided by 16 in test mode, low otherwise; shows the present CHOP state only |
 
 PWRUP, CHOP and OSC are internal nets between peltick_ctrl and peltick_analog.
+
+DONE is combined from flip-flops on both CLK edges, on OSC and on START, so it is asynchronous
+to every clock of the host. It must pass a two-stage synchroniser in the host's clock domain,
+and COUNT is read once the synchronised DONE is high. COUNT never changes while DONE is high.
+In test mode COUNT and DONE change on the same OSC edge, which the synchroniser's extra stage
+covers.
+
+RESETN must be held low while VDD ramps up and until VDD is within its range, because the
+flip-flops power up in unknown states. It may be released with CLK running or stopped.
 
 ## Operating conditions
 
@@ -45,40 +54,55 @@ PWRUP, CHOP and OSC are internal nets between peltick_ctrl and peltick_analog.
 |---|---|---|---|---|
 | supply VDD | 1.7 | 1.8 | 1.9 | V |
 | die temperature | -40 | 27 | 125 | C |
-| CLK frequency | | 32.768 | | kHz |
+| CLK frequency | 32.735 | 32.768 | 32.801 | kHz |
+| CLK duty cycle | 30 | 50 | 70 | % |
 | GATE high time in test mode | 10 | 500 | 4095 / f_osc | us |
 | GATE low time in test mode | 6 | | | us |
 
 GATE windows of 10 us (transistor benches) and 0.5 ms (model records) are the ones simulated;
 the upper bound keeps COUNT below its saturation at 4095.
 
+The count window is two CLK periods, so an error in CLK's frequency enters every reading as a
+gain error, while the trim uses the tester's own time base. The curve's slope is 0.516 to
+0.590% per C, so 0.1% of CLK error (the range above) reads as 0.17 C at -40 C and up to 0.19 C
+at 75 C. A watch crystal of 100 ppm costs 0.02 C. The logic needs the high phase of CLK to last
+at least five OSC periods, because COUNT is loaded in the OSC domain between the rising CLK edge that
+closes the window and the falling edge that lowers PWRUP. At the slowest oscillator that the
+benches have seen (1.19 MHz, the CHOP-low state of a mismatch sample at slow and -40 C in
+CI, b23f577) that is 4.2 us, and a 30% duty cycle leaves 9.2 us.
+
 ## Electrical characteristics
 
 Typical is the tt corner (1.8 V, 27 C). Minimum and maximum are taken over the three corners of
 the sign-off (tt; ss, 1.7 V, -40 C, high R and C; ff, 1.9 V, 125 C, low R and C) and, where the
-row says so, over ten fixed-seed mismatch samples at each corner. "Extracted core" means
-peltick_bgr as drawn and extracted (capacitance only) with peltick_comp and peltick_ramp on
-their schematics; "model" means the real-number model with the RTL.
+row says so, over ten fixed-seed mismatch samples at each corner. Three rows are judged by the
+specification at one corner only, and their minimum and maximum still span the three corners,
+from the same benches: the frequency at 27 C comes from the tempco bench at 27 C with each
+corner's process, passives and supply, and both currents from the oscillator bench at each
+corner's own temperature. "Extracted core" means peltick_bgr as drawn and extracted
+(capacitance only) with peltick_comp and peltick_ramp on their schematics; "model" means the
+real-number model with the RTL.
 
 <!-- electrical begin: generated by doc/results.py -->
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
-| oscillator frequency, 27 C | 2.739 | 2.739 | 2.739 | MHz | extracted core |
-| error after one-point trim, settled frequency | 0.024 | 0.024 | 0.5817 | C | extracted core |
-| the same, ten mismatch samples a corner | 0.1141 |  | 1.216 | C | extracted core |
-| error before trim (reported, never binding) | 0.013 | 0.013 | 51.98 | C | extracted core |
+| oscillator frequency, 27 C | 2.164 | 2.739 | 3.587 | MHz | extracted core |
+| error after one-point trim, settled frequency | 0.0185 | 0.0185 | 0.5869 | C | extracted core |
+| the same, ten mismatch samples a corner | 0.1204 |  | 1.208 | C | extracted core |
+| error before trim (reported, never binding) | 0.0114 | 0.0114 | 51.98 | C | extracted core |
 | comparator delay | 2.913 | 3.387 | 4.226 | ns | extracted core |
 | start-up, PWRUP to I_PTAT within 2% | 1.117 | 1.656 | 2.071 | us | extracted core |
 | bandgap loop phase margin, both CHOP states | 65.3 | 65.3 | 68.99 | deg | extracted core |
-| analog current, powered down | 3.094 |  | 3.094 | nA | extracted core |
-| analog current, converting | 36.19 | 36.19 | 36.19 | uA | extracted core |
+| analog current, powered down | 0.56 | 0.6546 | 3.094 | nA | extracted core |
+| analog current, converting | 24.68 | 36.19 | 54.34 | uA | extracted core |
+| energy a conversion, analog part | 4.482 | 6.958 | 11.03 | nJ | extracted core |
 | test-mode COUNT against f x 10 us | 0.0973 | 0.3916 | 0.4639 | count | extracted core, logic in d_cosim |
 | conversion COUNT against f x 2 CLK periods | 0.0628 | 0.1641 | 0.3586 | count | extracted core, logic in d_cosim |
-| model COUNT against the transistors' | 0.0608 | 0.0944 | 0.0944 | % | model against extracted core |
-| reading error after the tester's trim, one conversion | | 1.25 | 1.88 | C | model |
-| settled error after the tester's trim | | 0.15 | 0.76 | C | model |
+| model COUNT against the transistors' | 0.0576 | 0.0938 | 0.0938 | % | model against extracted core |
+| reading error after the tester's trim, one conversion | 1.25 | 1.25 | 1.84 | C | model |
+| settled error after the tester's trim | 0.12 | 0.12 | 0.76 | C | model |
 
-Every row but the last two is from CI, 74b57c8; the last two are worst absolute values over -40 to 125 C in 1 C steps from make records on 74b57c8.
+Every row but the last two is from CI, b23f577; the last two are worst absolute values over -40 to 125 C in 1 C steps at each corner, from make records on 7eb44c5. The sign-off runs the oscillator bench only at tt and fast, so both currents and the energy at slow are from signoff sim of the osc bench on b23f577.
 <!-- electrical end -->
 
 A reading error is the error of a temperature read from one conversion's COUNT after the
@@ -105,7 +129,8 @@ from the analog circuit alone.
 | PWRUP rises | on the third rising CLK edge after the START edge |
 | count window | from T to 3T after PWRUP rises, CHOP high in the first period and low in the second |
 | COUNT loaded, then DONE rises and PWRUP falls | 3.5 T after PWRUP rises (106.8 us) |
-| START edge to DONE | 5.5 to 6.5 T (168 to 198 us) |
+| START edge to DONE, idle | 5.5 to 6.5 T (168 to 198 us) |
+| START edge to DONE, worst | 7.5 T (229 us), for an edge just after the count window opens |
 
 COUNT is the number of oscillator edges between the CLK edges that open and close the window,
 so it equals f_osc times 2T to within one count. It may be read from DONE rising until the next
@@ -113,8 +138,10 @@ START edge, and it holds its value until the next result is loaded.
 
 A START edge in the settling period is served by the running conversion. An edge during the
 count window, or in the half period after it, lets that conversion end without DONE, and a new
-conversion follows at once, so DONE always rises for a result counted after the last edge. START
-held high starts nothing more. RESETN low aborts everything at once, with COUNT cleared.
+conversion follows at once, so DONE always rises for a result counted after the last edge. The
+worst case is an edge just after the window opens. The running conversion ends 3 T later and
+the new one takes 4.5 T more, so DONE rises 7.5 T after the edge. START held high starts
+nothing more. RESETN low aborts everything at once, with COUNT cleared.
 
 CLK must run through a conversion. If it stops, the logic waits with the analog part on and
 finishes once CLK resumes. A stop inside the window gives a longer window, with one CHOP state
@@ -139,28 +166,49 @@ counted longer than the other, so that COUNT is not a valid reading.
 | COUNT loaded, DONE rises | 3 to 5 OSC periods after GATE falls |
 | CHOP toggles | 2 to 4 OSC periods after GATE falls |
 | GATE low time | at least 6 us, for the bandgap to settle after the CHOP toggle |
+| PWRUP falls after TESTEN falls | within 6 CLK periods (183 us), or 8 (244 us) if OSC has stopped |
+| TESTEN low time that always ends test mode | 4 CLK periods (122 us), or 5 if OSC has stopped |
 
 Each window's COUNT is the number of oscillator edges while GATE was high, within one count of
 f_osc times the GATE width, and it is read after DONE rises. The first window after TESTEN rises
 sees CHOP low, and CHOP toggles after every window, so consecutive windows see opposite chopper
 states. A GATE that is already high when the path is armed is ignored until it falls and rises
 again. TESTEN falling inside a GATE closes the window without a result. TESTOUT runs at f_osc /
-16 while TESTEN is high, for a tester that counts it instead.
+16 while TESTEN is high. It follows the present CHOP state only, so it serves to see that the
+oscillator runs, not to trim.
+
+DONE in test mode belongs to the GATE windows. It falls when PWRUP rises after TESTEN, falls
+again when each window opens and rises when that window's COUNT is loaded. When TESTEN falls,
+DONE goes low with the GATE path and stays low until the next conversion ends, while COUNT
+keeps the last window's result. No minimum TESTEN low time is needed. A low that fewer than
+four rising CLK edges see leaves test mode on: the logic goes back through one CLK period of
+settling with PWRUP high throughout, CHOP starts low again, and the first GATE must then rise
+at least 5 CLK periods after TESTEN rose again. If OSC has stopped in test mode, the logic
+gives up waiting for it after four CLK periods, clears the OSC side and lowers PWRUP.
 
 ## Trim at the tester
 
 Each part is trimmed once, at one insertion temperature, and one number is stored off-chip.
 
 1. Hold the die at the insertion temperature T0, which the handler knows to better than the
-   accuracy wanted (27 C is the design's trim point). Supply 1.8 V and run CLK.
+   accuracy wanted (27 C is the design's trim point). Supply 1.8 V, run CLK, hold RESETN high
+   and keep START quiet for the whole trim, because a START edge in test mode is held and
+   served by a conversion once TESTEN falls.
 2. Raise TESTEN and wait at least 5 CLK periods (153 us).
 3. Apply an even number N of GATE windows of t_G = 0.5 ms each (N = 4 is the design case), with
    at least 6 us low between them. Read COUNT after each DONE rise. The windows alternate
    between the two CHOP states, and only an even number cancels the chopped offsets.
 4. Take f_T0 = (COUNT_1 + ... + COUNT_N) / (N t_G). At 27 C a window holds about 1370 counts,
    so four windows resolve f to 0.02% (0.04 C).
-5. Compute the gain factor k = f_T0 / f_typ(T0), with f_typ from the typical curve below, and
-   store k off-chip (16 bits of fraction are ample). Drop TESTEN.
+5. Compute the gain factor k = f_T0 / f_typ(T0), where
+   f_typ(T0) = f_27 exp(c0 + c1 T0 + c2 T0^2 + c3 T0^3) with the coefficients of the typical
+   curve below (f_typ(27 C) = f_27), and store k off-chip (16 bits of fraction are ample).
+   Drop TESTEN.
+
+The trim must read COUNT over an even number of equal GATE windows. TESTOUT shows the oscillator
+in the present CHOP state only, and with mismatch the two states differ by up to 42% (a
+mismatch sample at slow and -40 C in CI, b23f577), so a trim from TESTOUT alone would misread
+the part by tens of degrees.
 
 ## Reading a temperature
 
@@ -169,19 +217,21 @@ Each part is trimmed once, at one insertion temperature, and one number is store
 3. Solve ln(f / (k f_27)) = c0 + c1 T + c2 T^2 + c3 T^3 for T in -40 to 125 C. The curve rises
    monotonically, so two or three Newton steps from T = 27 + ln(f / (k f_27)) / c1 converge.
 
-The typical curve, fitted to a typical transistor sweep of the extracted core at 13
-temperatures (tt, 1.8 V); it reads back its own points within 0.014 C:
+The typical curve is a cubic fitted to a typical transistor sweep of the extracted core at 13
+temperatures (tt, 1.8 V): -40, -28, -18, 0, 18, 35, 53, 62, 80, 90, 108, 117 and 125 C. It
+is zero at 27 C, which is not one of its points, and it reads back its own points within
+0.016 C (`make curve` on 7eb44c5's circuit, `model/typical_curve.csv`):
 
 | coefficient | value |
 |---|---|
-| c0 | -1.452302e-01 |
-| c1 | 5.478232e-03 |
-| c2 | -4.179129e-06 |
-| c3 | 1.851743e-08 |
-| f_27 | 2738785.0 Hz |
+| c0 | -1.452320e-01 |
+| c1 | 5.478378e-03 |
+| c2 | -4.181946e-06 |
+| c3 | 1.851760e-08 |
+| f_27 | 2738816.0 Hz |
 
-For example, COUNT = 167 with k = 1 gives f = 2.7361 MHz and T = 26.82 C, and COUNT = 168 gives
-27.95 C. One count is about 1.1 C at 27 C at typical, 1.9 C at slow and -40 C and 0.5 C at fast and
+For example, COUNT = 167 with k = 1 gives f = 2.7361 MHz and T = 26.81 C, and COUNT = 168 gives
+27.94 C. One count is about 1.1 C at 27 C at typical, 1.9 C at slow and -40 C and 0.5 C at fast and
 125 C (model records in the review runs). Every conversion starts the oscillator from PWRUP one CLK period before the window,
 so its phase in the window is set by the start-up and is not random. Averaging conversions
 therefore does not dither the last count, and the error budget carries one full count a
@@ -191,22 +241,50 @@ reading.
 
 | term | worst | from |
 |---|---|---|
-| settled error after trim, every corner and mismatch sample | 1.22 C | extracted core, CI, 74b57c8 |
-| the tester's GATE-window trim against a settled-frequency trim | 0.02 C | model, make records, 74b57c8 |
-| one count of COUNT at slow and -40 C | 1.85 C | model, make records, 74b57c8 |
-| sum | 3.09 C | against the specification's 5 C |
+| settled error after trim, every corner and mismatch sample | 1.21 C | extracted core, CI, b23f577 |
+| the tester's GATE-window trim against a settled-frequency trim | 0.05 C | model, make records, 7eb44c5 |
+| one count of COUNT at slow and -40 C | 1.85 C | model, make records, 7eb44c5 |
+| a conversion's settling after its CHOP toggles, with mismatch | 0.24 C | 0.13 counts at slow, extracted core, make conversions |
+| noise, three sigma | 0.19 C | estimate from .noise, make noise |
+| CLK within 100 ppm | 0.02 C | the curve's slope |
+| insertion temperature known within 0.5 C | 0.51 C | the curve's slope |
+| sum | 4.07 C | against the specification's 5 C |
 
-The model's own reading error, settled error and count together, is 1.88 C at worst
-over every degree and corner (records), which falls inside this sum.
+The last four terms come from the conversion record, the noise estimate and the accuracy of
+the tester and of CLK. A conversion counts each CHOP state
+right after its toggle, and the state that follows a toggle starts away from its settled
+frequency. Against the settled frequencies of the same mismatch sample that costs up to 0.134
+counts (ten conversions at tt and slow, four mismatch samples and the nominal at each, in
+the review runs), 0.24 C in the counts of slow and -40 C. The noise is an estimate from
+`.noise` of the bandgap and the comparator, because ngspice's devices are silent in a
+transient. The bandgap's flicker noise over the two-period window sets it, at 0.041 to 0.060
+counts sigma (0.041 to 0.063 C), and the comparator's jitter adds under 0.005 counts. A handler
+error of dT0 at the insertion temperature passes into every reading as 0.90 dT0 (at -40 C) to
+1.025 dT0 (at 75 C), through the ratio of the curve's slopes, so the term scales with the
+handler's accuracy. The CLK term is the same gain error for CLK's frequency.
+
+The model's own reading error, settled error and count together, is 1.84 C at worst
+over every degree and corner (records on 7eb44c5), which falls inside the first three terms. Each
+conversion against its own settled frequencies in the review runs was within one count
+(worst +0.75 counts at tt, -1.01 C at slow).
 
 ## Current and energy
 
 The analog part draws current only while PWRUP is high, which is 3.5 CLK periods (106.8 us)
-a conversion. At typical it draws 36.2 uA then, so a conversion takes 7.0 nJ from a
-1.8 V supply, and one conversion a second adds 3.9 nA to the idle current on average. Powered down it draws 3.1 nA
-at fast, 125 C and 1.9 V (the specification's worst case for leakage). The logic's own switching
-current was not simulated, and the figures hold the analog part alone (extracted core,
-CI, 74b57c8).
+a conversion.
+
+| corner | converting | energy a conversion | one conversion a second, on average | powered down |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 36.2 uA | 7.0 nJ | 3.9 nA | 0.65 nA |
+| slow, 1.7 V, -40 C | 24.7 uA | 4.5 nJ | 2.6 nA | 0.56 nA |
+| fast, 1.9 V, 125 C | 54.3 uA | 11.0 nJ | 5.8 nA | 3.1 nA |
+
+The current rises with temperature because the bandgap's branches are PTAT and the
+comparator's bias follows them. The powered-down current is worst at fast, 125 C and 1.9 V
+(the specification's condition for leakage). The logic's own switching current was not
+simulated, and the figures hold the analog part alone (the osc bench on the extracted core at
+each corner's own temperature, CI, b23f577 at tt and fast, and a `signoff sim` of the same bench
+on b23f577 at slow, where the sign-off does not run it).
 
 ## Frequency over temperature
 
@@ -217,8 +295,8 @@ CI, 74b57c8).
 | 125 C | 4.563 | 3.619 | 5.951 |
 
 The frequencies are the settled oscillator frequency (MHz) at each corner's own supply, from
-the tempco bench on the extracted core (CI, 74b57c8), and COUNT is about f x 61.04 us. One count is worth more at the cold end, where the oscillator is
-slowest.
+the tempco bench on the extracted core (CI, b23f577), and COUNT is about f x 61.04 us. One
+count is worth more at the cold end, where the oscillator is slowest.
 
 ## Plots
 
@@ -228,7 +306,15 @@ slowest.
 
 ![reading error of the model in 1 C steps](reading_error.png)
 
-![peltick_bgr layout](peltick_bgr_layout.png)
+## Layout
+
+peltick_bgr (the bandgap core with its OTA and mirror) is drawn on 133.5 by 154.0 um, an area
+of 20559 um2 in signoff's figures of the drawn core. The picture shows its three parts: the PNP
+array with R1 and the V_CTAT filter capacitor, the OTA with its NMOS array and the 5 pF Cc
+below it, and the PMOS branch sources with their cascodes, branch swap, bias and start-up.
+peltick_comp and peltick_ramp are not drawn yet.
+
+![peltick_bgr layout, with its parts outlined and a 20 um scale bar](peltick_bgr_layout.png)
 
 ## Limitations
 
@@ -242,15 +328,19 @@ slowest.
   frequency row depends on an extracted MIM, and the loop's phase margin at tt reads 63.8
   degrees with both duplicates taken out against 65.3 with them. This stands as a tool row in
   the pending list.
-- At the crossings of the specification's ranges that pair low resistor and capacitor corners
-  with 1.7 V, the settled error after trim reaches 1.18 C (ff, 125 C) and 1.15 C (ss, -40 C)
-  on the extracted core, inside the 5 C limit and the 2 C stretch goal but above the design's
-  own 1 C aim (review runs, section on the crossings).
+- At the crossings of the specification's ranges outside CI's three corners, the settled error
+  after trim on the extracted core reaches 2.12 C at ff, 1.9 V with high resistors and
+  capacitors (at 125 C), which misses the 2 C stretch goal, and 1.73 C at ff, 1.7 V with high
+  passives. The other five crossings give 0.65 to 1.17 C. All are inside the specification's
+  5 C (`make crossings` on 7eb44c5, nominal, review runs).
+- At ff, 1.9 V, -40 C with high resistors and capacitors, start-up takes 4.03 us nominal and
+  5.05 to 7.04 us in 8 of 30 mismatch samples, past the specification's 5 us. CI's three
+  corners meet it (2.07 us at slow). The case stands open in the pending list.
 - Mismatch is covered by ten fixed-seed samples at each corner, not by a statistical yield
   figure.
-- ngspice's devices are silent in a transient, so no figure here holds thermal or flicker
-  noise, and no noise estimate has been made. The chopper removes the OTA's flicker noise
-  only as far as it removes its offset.
+- ngspice's devices are silent in a transient, so no transistor figure here holds thermal or
+  flicker noise. The noise term of the error budget is an estimate from `.noise` with the
+  bandgap in one CHOP state, which gives the chopper no credit for the OTA's flicker noise.
 - The model's constants hold for one corner and supply each. The records fit them as cubics
   in temperature between eight simulated temperatures.
 - The trim is one gain factor at one temperature. A second trim point is not part of this
