@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from waveforms import write
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -15,15 +16,6 @@ from peltick_measure.sweep import (Point, Run, Timing, check_log, check_settled,
 
 CASES = Path(__file__).resolve().parent / "cases"
 TIMING = Timing()
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    lines += [" ".join(f"{value:.8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def oscillator(run, low_hz, high_hz, extra=(), stop=None, toggle=None, vdd=1.8):

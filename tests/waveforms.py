@@ -12,6 +12,7 @@ def write(path, columns):
     lines = [" ".join(f"{name:<16}" for name in names)]
     lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def step(time, edges, high=VDD):

@@ -103,7 +103,7 @@ the PNP array with R1 and the V_CTAT filter (`layout/bgr_bipolar.py`), the PMOS 
 their cascodes, branch swap, bias and start-up (`layout/bgr_sources.py`), and the OTA with its
 NMOS array, choppers and Cc (`layout/bgr_ota.py`). The eight Q2 sit around Q1 in the kit's fixed
 PNP cell, the VG sources and the OTA pair are common-centroid with dummies, and R1 has dummy
-strips at both ends. It takes 133.5 by 154.0 um (20559 um2). `signoff/peltick_bgr.toml` checks it in the kit's KLayout deck, Magic and
+strips at both ends. It takes 133.5 by 154.0 um (20559 um2, CI, b23f577). `signoff/peltick_bgr.toml` checks it in the kit's KLayout deck, Magic and
 netgen, and the macro's configuration simulates its extraction in every bench, with the shorted
 dummies left out of the simulated netlist (`layout/drop_dummies.py`).
 

@@ -198,8 +198,8 @@ Each part is trimmed once, at one insertion temperature, and one number is store
 3. Apply an even number N of GATE windows of t_G = 0.5 ms each (N = 4 is the design case), with
    at least 6 us low between them. Read COUNT after each DONE rise. The windows alternate
    between the two CHOP states, and only an even number cancels the chopped offsets.
-4. Take f_T0 = (COUNT_1 + ... + COUNT_N) / (N t_G). At 27 C a window holds about 1370 counts,
-   so four windows resolve f to 0.02% (0.04 C).
+4. Take f_T0 = (COUNT_1 + ... + COUNT_N) / (N t_G). At 27 C a window holds about 1370 counts
+   (typical, make records on 7eb44c5), so four windows resolve f to 0.02% (0.04 C).
 5. Compute the gain factor k = f_T0 / f_typ(T0), where
    f_typ(T0) = f_27 exp(c0 + c1 T0 + c2 T0^2 + c3 T0^3) with the coefficients of the typical
    curve below (f_typ(27 C) = f_27), and store k off-chip (16 bits of fraction are ample).
@@ -309,7 +309,7 @@ count is worth more at the cold end, where the oscillator is slowest.
 ## Layout
 
 peltick_bgr (the bandgap core with its OTA and mirror) is drawn on 133.5 by 154.0 um, an area
-of 20559 um2 in signoff's figures of the drawn core. The picture shows its three parts: the PNP
+of 20559 um2 in signoff's figures of the drawn core (CI, b23f577). The picture shows its three parts: the PNP
 array with R1 and the V_CTAT filter capacitor, the OTA with its NMOS array and the 5 pF Cc
 below it, and the PMOS branch sources with their cascodes, branch swap, bias and start-up.
 peltick_comp and peltick_ramp are not drawn yet.

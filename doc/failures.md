@@ -97,3 +97,6 @@ At ff, 1.9 V with high resistors and capacitors and -40 C, tempco read a CHOP sp
 
 ## Start-up over 5 us at a cold fast crossing
 The settled-state check led to the start-up bench at ff, 1.9 V, -40 C with high resistors and capacitors, a crossing outside CI. Nominal start-up there is 4.03 us, and 8 of 30 mismatch samples take 5.05 to 7.04 us, past the specification's 5 us. The cause is the slew above: the OTA's tail current is a copy of the branch current that it is still raising, so NGATE climbs across the 5 pF Cc slowly. No fix yet. The case stands in `signoff/pending` until the start-up is mended, and CI's three corners still meet the row (2.07 us at slow).
+
+## Noise deck without a solution
+The first `.noise` deck of the reading-noise record stopped with "Too many iterations without convergence" and "ac input not found": its input sources had no AC value, and the operating point of the powered-up core needs gmin stepping, which ran out of iterations. Fix: the sources carry an AC value and the deck sets `itl1=500 itl2=500`. The comparator's trip search steps the VC sweep coarsely (0.5 mV, then 5 uV), because each sweep point takes gmin stepping again.
