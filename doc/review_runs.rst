@@ -205,7 +205,9 @@ each and 54 CPU minutes in all, with the settled-state timing (6 us before the f
 four periods a state). The same timing took a tempco point at tt from 74 to 95 to 101 CPU
 seconds in runs outside CI on one host, so it costs about a third more than the old timing. The
 planted faults took 92 s, and the first command 2 min 36 s before ``make test``. On a two-core
-machine the same work would take about 45 minutes of wall time.
+machine the same work would take about 45 minutes of wall time. The same CI run on 3241479
+(documents and the tests' shared record writer changed) gave the same figures, ended
+``SIGNOFF PASS`` for both configurations and took 16 min 41 s and 84 CPU minutes.
 
 The CI run of 74b57c8 took 41 min 19 s of wall time and 247 CPU minutes on 8 cores, against
 the 30 minute aim. Signoff started the benches in the order of the specification's rows, so

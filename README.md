@@ -61,7 +61,9 @@ maximum.
 "CI, b23f577" is `bash .ci/run` on a clean clone of commit b23f577 with an empty HOME on 8
 cores, which ran the first command (`make conversion`) and then `make test`, and ended
 `SIGNOFF PASS` for both configurations, planted faults included. It took 17 min 26 s of wall
-time and 87 CPU minutes. Rows that the specification judges at one corner show that corner
+time and 87 CPU minutes. The same CI run on 3241479, which differs only in documents and in
+the tests' shared record writer, gave every figure to the last printed digit, ended
+`SIGNOFF PASS` for both configurations and took 16 min 41 s and 84 CPU minutes. Rows that the specification judges at one corner show that corner
 only here; the datasheet gives their figures at all three. The start-up stretch goal is missed
 at slow (2.071 us); the trim-error stretch goal is met at every corner and sample. Outside CI,
 the crossings of the specification's ranges miss the 2 C stretch goal at ff, 1.9 V with high
