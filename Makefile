@@ -8,7 +8,7 @@ VVP := build/rtl/peltick_ctrl.vvp
 GDS := build/gds/peltick_bgr.gds
 SIM := build/sim/peltick_bgr.spice
 
-.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms records conversions noise plots flow clean
+.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms startup-samples records conversions noise plots flow clean
 
 all: rtl layout
 
@@ -77,6 +77,13 @@ review: rtl
 # crossings of the specification's ranges, outside CI; results in build/crossings
 crossings: rtl layout
 	bash benches/crossings.sh
+
+# start-up of 30 mismatch samples at fs_cold and at the cold fast crossing, outside CI; results in build/startup_samples
+STARTUP_DRAW ?= 16
+startup-samples: rtl layout
+	$(SIGNOFF) sim signoff/peltick.toml startup --corner fs_cold --samples 30 --seed $(STARTUP_DRAW) -j 8 --out build/startup_samples/fs_cold > /dev/null
+	$(SIGNOFF) sim review/crossings.toml startup --corner ff_cold_1v9_rchigh --samples 30 --seed $(STARTUP_DRAW) -j 8 --out build/startup_samples/ff_cold > /dev/null
+	$(PYTHON) review/startup_samples.py build/startup_samples/fs_cold build/startup_samples/ff_cold
 
 # the oscillator period split into its terms, typical against crossed passives, outside CI
 period-terms: rtl layout

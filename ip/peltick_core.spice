@@ -1,6 +1,6 @@
 * peltick_core: 1:8 PNP core, chopped branch sources, start-up
 
-.subckt peltick_core VDD VSS PWRUP PWRUPB CHOP CHOPB VG VCP NGATE VE1 VR VE2
+.subckt peltick_core VDD VSS PWRUP PWRUPB CHOP CHOPB VG VCP NGATE VE1 VR VE2 VGC SU
 * 1.7 to 1.9 V, 1.6 uA a branch; at 27 C VE1 0.69 V, VG 0.46 V, sources 0.38 V below VDD
 
 * Q1 alone, Q2 as eight devices so each draws its own mismatch
@@ -38,16 +38,32 @@ xsap2 da CHOPB VR  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24
 xsbn2 db CHOP  VE1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsbp2 db CHOPB VE1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* start-up: SU is an inverter of VG, so a zero-current state (VG near VDD) turns the injector on
-* The sense copy runs at the branch current density and the sink is long, so SU ends near VDD.
-* Three injector units, because one took 1 us to lift NGATE to the driver threshold at slow, -40 C.
-xmss su   VG    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=3 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmsk su   VG    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsr su   PWRUPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* start-up: SU stays low while the VGC copy of NGATE draws less current than VG does.
+* VGC follows NGATE within tens of nanoseconds, so the injector lets go before NGATE overshoots,
+* and it comes back if VG is still high. VG itself is pulled down while SU is low, because its
+* 2 pF of source gates would otherwise slew on the driver current alone.
+xmss SU   VGC    VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmsk SU   VG     VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsr SU   PWRUPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsh sh   PWRUPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmsi NGATE su   sh  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsi2 NGATE su   sh  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsi3 NGATE su   sh  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* NGATE injector, five units: NGATE reaches the driver threshold in 0.4 us at slow, -40 C
+xmsi1 NGATE SU sh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsi2 NGATE SU sh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsi3 NGATE SU sh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsi4 NGATE SU sh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsi5 NGATE SU sh VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* VG sink: about one branch current, so VG lands near its final value and not at the onset
+* sub is SU inverted and held low in power-down, when VG is pulled to VDD.
+xmsbp sub  SU     sh  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsbn sub  SU     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsbr sub  PWRUPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsg  VG   sub    VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* VE1 precharge: Q1 clamps it near V_CTAT, so the filter capacitor is charged before the
+* loop runs instead of by a branch current that the loop holds back until it is charged
+xmsv VE1  SU     sh  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down: VG and VCP to VDD, NGATE to VSS
 xmpg VG    PWRUP  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

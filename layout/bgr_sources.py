@@ -29,8 +29,8 @@ BUSES = {1: {"tail": 1.0, "sb": 2.0, "sa": 6.4},
          2: {"vg": 1.0, "sr": 4.0},
          3: {"sb": 3.2, "sa": 7.6, "tail": 8.6}}
 
-# channel between the PMOS and NMOS rings; su and sh share slots with da and db
-TRACKS = {"da": 5.3, "su": 5.3, "db": 5.9, "sh": 5.9, "ve1": 6.5, "vr": 7.1, "CHOP": 7.7,
+# channel between the PMOS and NMOS rings; su, sh and sub share slots with da, db and CHOP
+TRACKS = {"da": 5.3, "su": 5.3, "db": 5.9, "sh": 5.9, "ve1": 6.5, "vr": 7.1, "CHOP": 7.7, "sub": 7.7,
           "chopb": 8.3, "PWRUP": 8.9, "pwrupb": 9.5, "vg": 10.1, "vcp": 10.7, "VGC": 11.3,
           "NGATE": 11.9, "tail": 12.5}
 
@@ -292,40 +292,67 @@ def draw(canvas, x0, y0):
     pad("VDD", left + RING / 2, 30.0, via=True)
     pad("VSS", left + RING / 2, 2.5, via=True)
 
-    # start-up, kept together at the right end
+    # start-up, kept together at the right end: PMOS in the middle, the VG sink's row above
     start = right + 1.7
     s_top = n_bottom + RING + 1.1 + 1.5
-    ring(c, start, n_bottom, start + 11.74, s_top + 0.75 + 0.3 + RING, "n")
+    ring(c, start, n_bottom, start + 20.2, s_top + 0.75 + 0.3 + RING, "n")
     ring(c, start, p_bottom, start + 25.44, p_top, "p")
     c.box("met1", inner_right, 14.0, start + RING, 14.5)
     c.box("met1", inner_right, 1.0, start + RING, 1.5)
 
-    def spmos(x, w, l):
-        return mos(c, start + x, s_top - w, w, l, 1, "p")
+    def spmos(x, w, l, fingers=1):
+        return mos(c, start + x, s_top - w / fingers, w, l, fingers, "p")
 
-    def snmos(x, w, l):
-        return mos(c, start + x, nmos_top - w, w, l, 1, "n")
+    def snmos(x, w, l, top=nmos_top):
+        return mos(c, start + x, top - w, w, l, 1, "n")
 
-    sense = spmos(1.5, 1.5, 3)
-    channel.drop("vg", start + 1.05, gate_reach(c, sense, start + 1.05))
+    sense = spmos(1.5, 1.5, 1)
+    channel.drop("VGC", start + 1.05, gate_reach(c, sense, start + 1.05))
     channel.drop("su", sense.strips[1], middle(sense))
-    hold = spmos(5.9, 0.84, 0.5)
-    channel.drop("pwrupb", start + 5.45, gate_reach(c, hold, start + 5.45))
+    pins["su"] = [(sense.strips[1] + x0, 10.0 + y0)]
+    hold = spmos(4.2, 0.84, 0.5)
+    channel.drop("pwrupb", start + 3.75, gate_reach(c, hold, start + 3.75))
     channel.drop("sh", hold.strips[1], middle(hold))
-    c.box("met1", start + RING, s_top + 0.35, start + 6.4, s_top + 0.75)
-    injector = spmos(7.8, 1.26, 2)       # xmsi, xmsi2 and xmsi3 as one device
-    channel.drop("su", start + 7.35, gate_reach(c, injector, start + 7.35))
+    c.box("met1", start + RING, s_top + 0.35, start + 5.7, s_top + 0.75)
+    injector = spmos(6.6, 2.1, 2, fingers=2)      # xmsi1 to xmsi5 as one device
+    channel.drop("su", start + 6.15, gate_reach(c, injector, start + 6.15))
     channel.drop("sh", injector.strips[0], centre_y(injector.upper_bar), start_via=True)
     channel.drop("NGATE", injector.strips[1], middle(injector))
+    inverter = spmos(12.3, 0.42, 0.5)
+    channel.drop("su", start + 11.9, gate_reach(c, inverter, start + 11.9))
+    channel.drop("sub", inverter.strips[1], middle(inverter))
+    precharge = spmos(14.2, 0.42, 4)
+    channel.drop("su", start + 13.85, gate_reach(c, precharge, start + 13.85))
+    channel.drop("ve1", precharge.strips[1], middle(precharge))
+    c.box("met1", injector.upper_bar[0], s_top + 0.35, precharge.upper_bar[2], s_top + 0.75)
 
-    sink = snmos(1.5, 0.5, 20)
-    channel.drop("vg", start + 1.05, gate_reach(c, sink, start + 1.05))
-    channel.drop("su", sink.strips[1], middle(sink))
-    reset = snmos(23.0, 0.42, 0.5)
-    channel.drop("pwrupb", start + 22.55, gate_reach(c, reset, start + 22.55))
+    reset = snmos(1.5, 0.42, 0.5)
+    channel.drop("pwrupb", start + 1.05, gate_reach(c, reset, start + 1.05))
     channel.drop("su", reset.strips[1], middle(reset))
+    sink = snmos(3.3, 0.5, 20)
+    channel.drop("vg", start + 20.0, gate_reach(c, sink, start + 20.0))
+    channel.drop("su", sink.strips[1], middle(sink))
     c.box("met1", start + RING, nmos_top + 0.35, start + 25.44 - RING, nmos_top + 0.75)
     pad("VSS", start + 12.0, p_bottom + RING / 2, via=True)
+
+    # VG sink and the sub inverter's NMOS, in their own ring, which a met2 strap ties to VSS
+    row_bottom, row_top = s_top + 2.35, s_top + 6.75
+    ring(c, start, row_bottom, start + 27.5, row_top, "p")
+    upper_top = row_top - RING - 0.3 - 0.75
+    c.box("met1", start + RING, upper_top + 0.35, start + 27.5 - RING, upper_top + 0.75)
+    vline(c, start + 25.27, p_top - RING / 2, row_bottom + RING / 2)
+    via12(c, start + 25.27, p_top - RING / 2)
+    via12(c, start + 25.27, row_bottom + RING / 2)
+    vg_sink = snmos(1.5, 0.5, 20, top=upper_top)
+    channel.drop("vg", vg_sink.strips[1], middle(vg_sink))
+    sub_n = snmos(23.5, 0.42, 0.5, top=upper_top)
+    sub_reset = snmos(25.3, 0.42, 0.5, top=upper_top)
+    sub_y = middle(sub_n)
+    c.box("met2", start + 22.7 - WIRE / 2, sub_y - WIRE / 2, sub_reset.strips[1] + 0.13, sub_y + WIRE / 2)
+    channel.drop("sub", start + 22.7, sub_y)
+    gate_reach(c, vg_sink, start + 22.7)
+    channel.drop("su", start + 24.35, gate_reach(c, sub_n, start + 24.35))
+    channel.drop("pwrupb", start + 25.75, gate_reach(c, sub_reset, start + 25.75))
 
     channel.draw()
     e = c.extent

@@ -32,7 +32,7 @@ TRACKS = {"ve1": 1.8, "vr": 2.7, "VSS": 3.6}
 
 # ports and probed nets, labelled in the top cell
 PORTS = ["VDD", "VSS", "PWRUP", "CHOP", "OTAOUT", "NGATE", "VCTAT", "IPTAT", "VGC"]
-PROBED = ["vr", "ve2"]
+PROBED = ["vr", "ve2", "su"]
 LABEL_LAYER = {"IPTAT": "met4"}
 
 

@@ -23,10 +23,11 @@ def post(script, folder, *arguments, vdd=VDD):
 
 # start-up
 
-def startup_case(folder, tau=0.3e-6, edge=1e-6, final=0.0537, stop=12e-6):
+def startup_case(folder, tau=0.3e-6, edge=1e-6, final=0.0537, stop=12e-6, injector=2e-14):
     time = np.union1d(np.linspace(0, stop, 60001), [edge - 0.5e-9, edge + 0.5e-9])
     vr1 = np.where(time < edge, 0.0, final * (1 - np.exp(-(time - edge) / tau)))
-    write(folder / "startup.dat", {"time": time, "pwrup": step(time, [edge]), "vr1": vr1})
+    current = np.where(time < edge + 4 * tau, 2e-5, injector)
+    write(folder / "startup.dat", {"time": time, "pwrup": step(time, [edge]), "vr1": vr1, "injector": current})
 
 
 def test_startup_settling(tmp_path):
@@ -36,6 +37,20 @@ def test_startup_settling(tmp_path):
     assert figures["settle_us"] == pytest.approx(0.3 * math.log(50), abs=2e-3)
 
 
+def test_startup_injector_current(tmp_path):
+    startup_case(tmp_path, injector=-4e-13)
+    code, figures = post("startup_post.py", tmp_path)
+    assert code == 0
+    assert figures["injector_pa"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_startup_injector_left_on(tmp_path):
+    startup_case(tmp_path, injector=3e-12)
+    code, figures = post("startup_post.py", tmp_path)
+    assert code != 0
+    assert figures["injector_pa"] == pytest.approx(3.0, abs=0.02)
+
+
 def test_startup_from_the_pwrup_edge(tmp_path):
     startup_case(tmp_path, edge=2.5e-6, final=-0.04, tau=0.5e-6)
     code, figures = post("startup_post.py", tmp_path)
@@ -43,16 +58,20 @@ def test_startup_from_the_pwrup_edge(tmp_path):
     assert figures["settle_us"] == pytest.approx(0.5 * math.log(50), abs=2e-3)
 
 
-@pytest.mark.parametrize("case", ["absent", "no vr1", "no edge", "never settles", "no vdd"])
+@pytest.mark.parametrize("case", ["absent", "no vr1", "no injector", "no edge", "never settles", "no vdd"])
 def test_startup_failures(tmp_path, case):
     time = np.linspace(0, 10e-6, 10001)
     vdd = VDD
     if case == "no vr1":
         write(tmp_path / "startup.dat", {"time": time, "pwrup": step(time, [1e-6]), "vi": time})
+    elif case == "no injector":
+        write(tmp_path / "startup.dat", {"time": time, "pwrup": step(time, [1e-6]), "vr1": np.ones_like(time)})
     elif case == "no edge":
-        write(tmp_path / "startup.dat", {"time": time, "pwrup": np.zeros_like(time), "vr1": np.ones_like(time)})
+        write(tmp_path / "startup.dat", {"time": time, "pwrup": np.zeros_like(time), "vr1": np.ones_like(time),
+                                          "injector": np.zeros_like(time)})
     elif case == "never settles":
-        write(tmp_path / "startup.dat", {"time": time, "pwrup": step(time, [1e-6]), "vr1": time * 1e4})
+        write(tmp_path / "startup.dat", {"time": time, "pwrup": step(time, [1e-6]), "vr1": time * 1e4,
+                                          "injector": np.zeros_like(time)})
     elif case == "no vdd":
         startup_case(tmp_path)
         vdd = ""

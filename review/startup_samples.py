@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Start-up time of every mismatch sample in signoff sim folders of the startup bench, and how many miss."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+LIMIT_US, STRETCH_US = 5.0, 2.0
+
+
+class SampleError(Exception):
+    pass
+
+
+def settle(path):
+    if not path.is_file():
+        raise SampleError(f"{path} is missing")
+    found = re.findall(r"(?m)^settle_us = (\S+)$", path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise SampleError(f"{path} gives settle_us {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SampleError(f"{path} gives a settle_us that is not a number") from None
+
+
+def samples(folder):
+    """Settling times of the mismatch samples under a run folder, by corner."""
+    bench = Path(folder) / "spec" / "startup"
+    if not bench.is_dir():
+        raise SampleError(f"{bench} is missing")
+    found = {}
+    for run in sorted(path for path in bench.iterdir() if path.is_dir() and "_sample_" in path.name):
+        corner = run.name.partition("_sample_")[0]
+        found.setdefault(corner, []).append(settle(run / "post.log"))
+    if not found:
+        raise SampleError(f"{bench} holds no mismatch samples")
+    return found
+
+
+def summary(times):
+    return (f"{len(times)} samples, {min(times):.2f} to {max(times):.2f} us, "
+            f"{sum(time > LIMIT_US for time in times)} over {LIMIT_US:g} us, "
+            f"{sum(time > STRETCH_US for time in times)} over {STRETCH_US:g} us")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+", type=Path)
+    args = parser.parse_args()
+    try:
+        for folder in args.folders:
+            for corner, times in samples(folder).items():
+                print(f"{corner}: {summary(times)}")
+    except SampleError as error:
+        print(f"startup_samples: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
