@@ -8,7 +8,7 @@ VVP := build/rtl/peltick_ctrl.vvp
 GDS := build/gds/peltick_bgr.gds
 SIM := build/sim/peltick_bgr.spice
 
-.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms startup-samples records conversions noise plots flow clean
+.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms startup-samples budget records conversions noise plots flow clean
 
 all: rtl layout
 
@@ -85,6 +85,18 @@ startup-samples: rtl layout
 	$(SIGNOFF) sim review/crossings.toml startup --corner ff_cold_1v9_rchigh --samples 30 --seed $(STARTUP_DRAW) -j 8 --out build/startup_samples/ff_cold > /dev/null
 	$(PYTHON) review/startup_samples.py build/startup_samples/fs_cold build/startup_samples/ff_cold
 
+# One reading's error budget summed at each temperature, over a sign-off run and ten samples at the
+# worst crossing, outside CI. The constants are the worst settling of a conversion (make conversions,
+# scaled to the CHOP split of the sign-off's samples), the worst noise sigma (make noise), and the
+# tester's trim, CLK and insertion terms, from the datasheet's error budget.
+SETTLING_COUNTS ?= 0.28
+NOISE_COUNTS ?= 0.060
+FIXED_C ?= 0.58
+budget: rtl layout
+	$(SIGNOFF) sim review/crossings.toml tempco --corner ff_1v9_rchigh --samples 10 -j 8 --out build/budget_crossing > /dev/null
+	$(PYTHON) review/budget.py $(SIGNOFF_RUN) build/budget_crossing --settling-counts $(SETTLING_COUNTS) \
+		--noise-counts $(NOISE_COUNTS) --fixed-c $(FIXED_C)
+
 # the oscillator period split into its terms, typical against crossed passives, outside CI
 period-terms: rtl layout
 	$(SIGNOFF) sim review/crossings.toml period_terms -j 3 --corner tt_nominal,tt_rclow,tt_rchigh --out build/period_terms
@@ -99,7 +111,7 @@ flow:
 
 # the model's reading error in 1 C steps at each corner, and the tester's trim, outside CI
 records: rtl layout
-	$(SIGNOFF) sim review/records.toml linearity --corner tt,slow,fast -j 3 --out build/records
+	$(SIGNOFF) sim review/records.toml linearity --corner tt,slow,fast,fs_cold -j 4 --out build/records
 
 # datasheet plots, committed; LABEL names the runs that the two folders come from
 SIGNOFF_RUN ?= build/signoff/peltick

@@ -14,7 +14,7 @@ mkdir -p "$copy"
 git ls-files -z | xargs -0 cp --parents -t "$copy"
 (cd "$copy" && patch -s -p1 < tests/cases/review/no_branch_swap.patch)
 
-signoff sim signoff/peltick.toml osc --corner tt,slow,fast -j 3 --out "$out/osc" > "$out/osc.txt" 2>&1 &
+signoff sim signoff/peltick.toml osc --corner tt,slow,fast,fs_cold -j 4 --out "$out/osc" > "$out/osc.txt" 2>&1 &
 signoff sim signoff/peltick.toml tempco --corner tt --samples 10 -j 3 --out "$out/swap" > "$out/swap.txt" 2>&1 &
 (cd "$copy" && signoff sim signoff/peltick.toml tempco --corner tt --samples 10 -j 2 --out review \
     > ../no_branch_swap.txt 2>&1) &

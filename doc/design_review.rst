@@ -267,3 +267,62 @@ cases below are what a new user, a tester or an integrator would have met.
        count, settling up to 0.134 counts); ``make noise`` (0.041 to 0.060 counts sigma);
        ``make crossings`` on 7eb44c5, which also found start-up at ff, 1.9 V, -40 C with high
        passives over 5 us in mismatch samples (pending).
+
+Review of the start-up at every corner
+--------------------------------------
+
+The tempco bench's settled-state check found a start-up over 5 us at a cold fast crossing, and
+the kit's fs process at 1.9 V, -40 C with high passives then gave 5.33 us without mismatch. That
+point is now the lock's fourth corner, fs_cold, at which every row that runs at every corner is
+judged, trim_error_mismatch with its ten samples too. The start-up was traced on node waveforms
+of the extracted core there, and the datasheet's error budget was read against the crossings of
+the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - E1
+     - critical
+     - At fs_cold the three injector units charged Cc directly through NGATE while the
+       inverter that releases them watched VG, which carries about 2 pF of source gates on one
+       branch current. NGATE overshot to 0.87 V against 0.52 V, the branch current peaked at ten
+       times its final value and then collapsed to a sixth of it with the injector off, and the
+       OTA climbed back over Cc on a tail of about 0.3 uA: 5.33 us nominal, and 17 of 30
+       mismatch samples over 5 us (3.88 to 7.94 us). The 2 us stretch was missed at slow
+       (2.071 us, C7 of the next review).
+     - The sense PMOS of the inverter is on VGC, which follows NGATE within tens of
+       nanoseconds, and its NMOS stays on VG, so SU stays low while the driver's copy runs ahead
+       of the branch current and goes low again if VG rises. While SU is low, five injector
+       units lift NGATE, an NMOS sink of about one branch current pulls VG down, and a PMOS
+       precharges VE1 and with it the V_CTAT filter, which Q1 clamps near V_CTAT. The sink's gate
+       is SU inverted and held low in power-down. Every start-up device is off once the loop runs,
+       and the start-up bench prints the injector's current, which must stay under 1 pA.
+     - startup_time and startup_time_stretch at the four corners: 1.56, 1.80, 1.10 and
+       1.15 us; ``make startup-samples`` (30 samples each at fs_cold and at the cold fast crossing,
+       1.02 to 1.63 us); the start-up sweep over every process, supply end, temperature end
+       and passive corner in the review runs; idle_current, phase_margin and comparator_delay
+       at every corner.
+   * - E2
+     - major
+     - The datasheet's budget of one reading (4.07 C against 5 C) took its settled term from
+       CI's corners alone and added the worst of each term wherever it fell. With ten mismatch
+       samples at ff, 1.9 V with high passives the settled error after trim reaches 3.17 C at
+       125 C, and the same sum of worst terms is 6.55 C. The noise term at slow was 0.19 C
+       instead of 0.23 C, and the settling term came from samples whose CHOP split reached 36%
+       against CI's 47%.
+     - The budget is summed at one temperature on one part, the way a reading is taken, with
+       the counted terms at that temperature's count size (``review/budget.py``, ``make
+       budget``), and the sum of worst terms is given beside it. Settling comes from twenty
+       conversions at slow whose splits reach 45%, scaled to CI's 47%. At CI's corners and
+       samples the sum reaches 4.54 C. At the crossing it reaches 4.99 C in one of ten samples,
+       with no margin, so a reading there can miss 5 C: the datasheet says so under its
+       limitations, and the case stands in ``signoff/pending`` until the oscillator's shape and
+       mismatch terms are cut.
+     - ``make budget`` on 6efdd83 (the sign-off of 6efdd83 and ten samples at the crossing);
+       ``make conversions`` samples of draws 5 and 6 at slow; ``make crossings`` on 6efdd83.

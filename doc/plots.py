@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from peltick_measure import MeasureError, load_curve
 
 SIZE, DPI = (5.0, 3.2), 110
-COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
+COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red", "fs_cold": "tab:purple"}
 
 
 def typical_curve(out):
@@ -68,7 +68,7 @@ def trim_errors(run, out, label):
 
 def reading_errors(records, out, label):
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner in ("tt", "slow", "fast"):
+    for corner in COLOURS:
         path = records / "spec" / "linearity" / corner / "linearity.csv"
         if not path.is_file():
             raise MeasureError(f"{path} is missing")

@@ -13,7 +13,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "slow", "fast")
+CORNERS = ("tt", "slow", "fast", "fs_cold")
 
 # rows as the datasheet names them, with the source of their figures
 ROWS = {
@@ -35,7 +35,7 @@ ROWS = {
     "flow_violations": ("routed logic, routing and antenna violations", "routed logic"),
 }
 
-# Rows judged at one corner, whose benches also print the figure at the other two. The osc bench
+# Rows judged at one corner, whose benches also print the figure at the others. The osc bench
 # runs at each corner's own temperature, so the frequency at 27 C comes from the tempco bench there.
 OTHER_CORNERS = {
     "frequency_27c": ("tempco", "freq_mhz_27c"),
@@ -45,7 +45,7 @@ OTHER_CORNERS = {
 
 # analog part powered for 3.5 CLK periods a conversion
 POWERED_S = 3.5 / 32768.0
-SUPPLY = {"tt": 1.8, "slow": 1.7, "fast": 1.9}
+SUPPLY = {"tt": 1.8, "slow": 1.7, "fast": 1.9, "fs_cold": 1.9}
 
 
 def read_values(run):
@@ -87,7 +87,7 @@ def by_corner(entries):
 
 
 def readme_table(values, specs, label):
-    lines = [f"| row | limit | tt | slow | fast | source | run |", "|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | source | run |", "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for name, (title, source) in ROWS.items():
         if name not in values:
             continue
@@ -120,7 +120,7 @@ def bench_figure(runs, bench, corner, figure):
 
 
 def spanned(runs, name, entries):
-    """A row's figures at the three corners, taken from the bench logs where the row is judged at one."""
+    """A row's figures at every corner, taken from the bench logs where the row is judged at one."""
     corners = by_corner(entries)
     if name in OTHER_CORNERS:
         bench, figure = OTHER_CORNERS[name]
@@ -157,8 +157,8 @@ def datasheet_table(runs, values, specs, label, records, corners_label):
     lines.append("")
     lines.append(f"Every row but the last two is from {label}; the last two are worst absolute values over "
                  f"-40 to 125 C in 1 C steps at each corner, from {records['label']}. The sign-off runs the "
-                 f"oscillator bench only at tt and fast, so both currents and the energy at slow are from "
-                 f"{corners_label}.")
+                 f"oscillator bench only at tt and fast, so both currents and the energy at slow and fs_cold are "
+                 f"from {corners_label}.")
     return "\n".join(lines)
 
 
@@ -190,7 +190,7 @@ def main():
     parser.add_argument("--records", type=Path, required=True, help="the run folder of make records")
     parser.add_argument("--records-label", required=True)
     parser.add_argument("--corners", type=Path, required=True,
-                        help="a signoff sim folder of the oscillator bench at tt, slow and fast, for the corners "
+                        help="a signoff sim folder of the oscillator bench at every corner, for the corners "
                              "that the sign-off does not run it at")
     parser.add_argument("--corners-label", required=True)
     args = parser.parse_args()

@@ -9,6 +9,127 @@ Runs on the "extracted core" simulate peltick_bgr as Magic extracted it from
 peltick_ramp on their schematics. "3f3d865 schematic" is the netlists of that commit with the
 estimated wire loads that the same commit removed.
 
+Start-up at every corner (E1)
+-----------------------------
+
+The start-up of 6efdd83 releases its injector on the VGC copy of NGATE, pulls VG down with a
+sink of about one branch current and precharges VE1 while it injects (design review, E1). The
+start-up bench, nominal, on the extracted core:
+
+==================================  =========  =========  =========  =========
+circuit                             tt         slow       fast       fs_cold
+==================================  =========  =========  =========  =========
+1dee9a2, three-corner CI and the    1.656 us   2.071 us   1.117 us   5.33 us
+four-corner lock
+6efdd83, sign-off of 6efdd83        1.556 us   1.802 us   1.104 us   1.154 us
+==================================  =========  =========  =========  =========
+
+The injector's current at the end of each run is at most 0.01 pA at these corners and at most
+0.022 pA over the sweep below (the bench fails above 1 pA). With mismatch, ``make
+startup-samples`` runs 30 samples each at fs_cold and at the cold fast crossing (ff, 1.9 V,
+-40 C, high R and C, ``review/crossings.toml``), with the draw STARTUP_DRAW = 16 in both runs:
+
+======================  ==========  ======================  =========  =========
+point                   circuit     start-up                over 5 us  over 2 us
+======================  ==========  ======================  =========  =========
+fs_cold                 1dee9a2     3.88 to 7.94 us         17         30
+fs_cold                 6efdd83     1.02 to 1.45 us         0          0
+ff, 1.9 V, -40 C, high  1dee9a2     2.96 to 5.95 us         7          30
+ff, 1.9 V, -40 C, high  6efdd83     1.10 to 1.63 us         0          0
+======================  ==========  ======================  =========  =========
+
+Each run of 30 samples took about 4 CPU minutes. The start-up was also swept over every process
+of the kit (tt, ff, ss, sf, fs), both passive corners, both supply ends and both temperature
+ends on 6efdd83 (``signoff sim review/crossings.toml startup`` over the ten process and passive
+corners with ``--at vdd=1.7,1.9 --at temp=-40,125``, 40 runs, 8.5 CPU minutes):
+
+===============  ============  ============  ============  ============
+process,         1.7 V, -40 C  1.9 V, -40 C  1.7 V, 125 C  1.9 V, 125 C
+passives
+===============  ============  ============  ============  ============
+tt, low          1.49 us       1.38 us       1.35 us       1.26 us
+tt, high         1.68 us       1.35 us       1.49 us       0.94 us
+ff, low          1.43 us       1.39 us       1.15 us       1.10 us
+ff, high         1.34 us       1.45 us       1.40 us       0.85 us
+ss, low          1.83 us       1.40 us       1.41 us       1.29 us
+ss, high         1.80 us       2.17 us       1.48 us       1.26 us
+sf, low          1.49 us       1.32 us       1.35 us       1.23 us
+sf, high         1.61 us       1.80 us       1.05 us       1.21 us
+fs, low          1.52 us       1.48 us       1.67 us       1.66 us
+fs, high         1.64 us       1.15 us       1.77 us       1.19 us
+===============  ============  ============  ============  ============
+
+Every point meets the specification's 5 us with more than twice the margin. The 2 us stretch
+goal is met at every corner of the lock and missed at one crossing, ss at 1.9 V and -40 C with
+high passives (2.17 us). The other short benches at the crossings of the last section, on
+6efdd83: start-up 1.48, 1.39 and 1.45 us, comparator delay 3.70, 3.05 and 3.54 ns, and phase
+margin 70.9, 62.5 and 71.4 degrees at ss 1.7 V 125 C, ff 1.9 V -40 C and ff 1.9 V -40 C with
+high passives (``make crossings`` on 6efdd83).
+
+The new devices moved Magic's numbering of the extracted devices, and ngspice draws each
+device's mismatch in netlist order, so the fixed seeds of CI now draw other samples than on
+1dee9a2 (the VG sink is the fifth device of the extraction, and the first, which tempco
+probes, kept its draw). At fast the ten samples of trim_error_mismatch read 0.31 to 1.21 C on
+1dee9a2 and 0.30 to 1.71 C on 6efdd83, while the nominal point moved only from 0.587 to 0.582 C
+(``signoff sim signoff/peltick.toml tempco --corner fast`` on 1dee9a2, and the sign-off of
+6efdd83). The CHOP split of CI's samples now reaches 47% (slow, sample 2, -40 C).
+
+Crossings and the reading budget (E2)
+-------------------------------------
+
+``make crossings`` on 6efdd83, nominal, with the typical curve of 7eb44c5 (the new start-up
+does not move the settled oscillator: the nominal errors at CI's corners moved by 0.01 C at
+most). Each figure is the error after trim at that temperature, in C, and the last column is
+the largest drift of a counted state:
+
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+crossing                    -40 C  -10 C  10 C   27 C   45 C   70 C   100 C  125 C  worst  settling
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+ff, 1.7 V, res, cap low     +0.33  +0.22  -0.03  -0.24  -0.40  -0.58  -0.85  -1.17  1.17   0.018%
+ff, 1.7 V, res, cap high    -0.94  -0.99  -0.74  -0.32  +0.23  +0.88  +1.46  +1.73  1.73   0.014%
+ff, 1.9 V, res, cap high    -0.64  -0.57  -0.14  +0.38  +0.89  +1.49  +1.95  +2.12  2.12   0.013%
+ss, 1.9 V, res, cap high    +0.06  +0.11  +0.17  +0.21  +0.30  +0.44  +0.64  +0.85  0.85   0.011%
+ss, 1.7 V, res, cap low     +0.18  +0.12  -0.01  -0.17  -0.29  -0.52  -0.84  -1.14  1.14   0.013%
+tt, res, cap low            +0.39  +0.24  +0.10  0.00   -0.16  -0.37  -0.66  -0.96  0.96   0.013%
+tt, res, cap high           -0.42  -0.22  -0.13  0.00   +0.11  +0.27  +0.47  +0.65  0.65   0.009%
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+
+The worst crossing is again ff at 1.9 V with high passives. Ten mismatch samples there (``make
+budget``, ``signoff sim review/crossings.toml tempco --corner ff_1v9_rchigh --samples 10``,
+22 CPU minutes) give 0.98 to 3.17 C after trim, each worst at 125 C but one (sample 10 at
+100 C); six of the ten miss the 2 C stretch goal and all meet the specification's 5 C.
+
+A reading is taken at one temperature on one part, so the budget sums its terms there
+(``review/budget.py``): the settled error after trim of that corner or sample at that
+temperature, one count of COUNT plus the conversion's settling (0.28 counts) and three sigma
+of noise (3 x 0.060 counts), each at the count size of that temperature and frequency, and the
+tester's trim, CLK and insertion terms (0.58 C). The settling term is the worst of twenty
+conversions at slow (``signoff sim review/conversions.toml conversion_settled --corner slow
+--samples 10`` with draws 5 and 6 on 6efdd83). Their CHOP splits reach 45%, every COUNT is
+within one count of (f_high + f_low) T (worst +0.63 counts), and the settling reaches 0.196
+counts at a 33% split and 0.142 counts at 45%. Scaled linearly to the 47% of CI's samples the
+worst becomes 0.28 counts, which the budget takes. The noise sigma is the worst corner's (0.060
+counts at fast), which at slow and -40 C is pessimistic: there 0.041 counts sigma gives 0.23 C
+at three sigma.
+
+==========================================  ===================  ================
+runs                                        worst sum at one     sum of the worst
+                                            temperature          terms anywhere
+==========================================  ===================  ================
+sign-off of 6efdd83: four corners, ten      4.54 C (slow,        5.07 C
+samples each                                sample 2, -40 C)
+the seven crossings above, nominal          4.28 C (ff, 1.7 V,   5.46 C
+                                            high, -40 C)
+the sign-off and ten samples at ff, 1.9 V,  4.99 C (sample 2,    6.55 C
+high passives                               125 C)
+==========================================  ===================  ================
+
+At the crossing's sample 2 the terms are 3.17 C settled, 0.85 C for one count, 0.24 C of
+settling, 0.15 C of noise and 0.58 C fixed. That leaves no margin to the specification's 5 C,
+so another draw at that crossing can give a reading outside it. The case stands in
+``signoff/pending`` (reading_budget) until the oscillator's shape of f(T) and its mismatch
+beyond the chopper are cut.
+
 Crossings on the signed-off circuit (D5)
 ----------------------------------------
 
@@ -183,6 +304,12 @@ slow    1.84 C       0.52 C   0.055 C      91 / 221     1.85 / 0.85 C  0.26%    
 fast    1.27 C       0.76 C   -0.024 C     152 / 363    1.12 / 0.52 C  0.45%       1.65 C       0.76 C
 ======  ===========  =======  ===========  ===========  =============  ==========  ===========  ===========
 
+``make records`` on 6efdd83, with fs_cold added, gave one reading 1.38 / 1.60 / 1.48 / 1.74 C,
+settled 0.12 / 0.42 / 0.78 / 0.39 C and tester trim 0.021 / -0.031 / -0.051 / 0.007 C at tt /
+slow / fast / fs_cold, with 91 / 219 counts and 1.86 / 0.86 C a count at -40 / 125 C at fs_cold
+(7.3 CPU minutes). The readings moved from those of 7eb44c5 because the new start-up moves the
+oscillator's phase in the window, which sets each reading's quantisation.
+
 Every figure is inside the specification's 5 C, and one reading stays inside the 2 C stretch
 goal too. "Tester trim" is the error that the four GATE windows leave at 27 C against a trim
 from the settled frequency.
@@ -197,6 +324,10 @@ and the tester's trim at the corner's process.
 
 CPU time
 --------
+
+With the fourth corner, ``make signoff`` on 6efdd83 (``signoff run`` on both configurations side
+by side, 8 cores) took 16 min 3 s of wall time and 101 CPU minutes, and ended ``SIGNOFF PASS``
+for both. The 44 tempco points (four corners, each nominal and ten samples) are most of it.
 
 The CI run of b23f577 (``bash .ci/run`` on a clean clone, empty HOME, 8 cores, the README's
 first command and then ``make test``) took 17 min 26 s of wall time and 87 CPU minutes, and
@@ -355,7 +486,7 @@ The MIM plates
 
 Magic adds the plate overlap of each MIM as wiring capacitance on top of the cap_mim_m3_1
 device: 47.6 fF beside the V_CTAT filter capacitor and 223 fF beside Cc. With both taken out of
-the extraction of 72c30b2 by hand, the loop bench gives 63.8 deg at tt against 65.3 deg with
+the extraction of 72c30b2, the loop bench gives 63.8 deg at tt against 65.3 deg with
 them. No frequency row depends on an extracted MIM, because C_T is in the schematic ramp. The
 pending list keeps this as a 'tool:' row.
 

@@ -96,7 +96,25 @@ A first version of that fix held the OSC domain in its clear whenever the FSM wa
 At ff, 1.9 V with high resistors and capacitors and -40 C, tempco read a CHOP split of 0.96% that was no split at all: the CHOP-low state, counted from 3.5 us after PWRUP over one or two periods, was still starting up. The start-up kick leaves VG about 155 mV high, the OTA's tail copies the still low branch current and slews NGATE across Cc at 25 to 40 mV/us for about 3.3 us, and the first period within 0.02% of the final frequency starts 5.2 us after PWRUP. That point's error after trim read -1.46 C instead of -0.65 C, and nothing in the bench could show it. Fix: every counted state now compares the frequency over the second half of its periods with the first half and fails the run beyond 0.05% (a settled state reads up to 0.030% from the simulator's edge timing alone). The first state is counted from 6 us, four periods a state, down to two for a slow mismatch sample. The old timing reads 2.15% at that crossing and fails.
 
 ## Start-up over 5 us at a cold fast crossing
-The settled-state check led to the start-up bench at ff, 1.9 V, -40 C with high resistors and capacitors, a crossing outside CI. Nominal start-up there is 4.03 us, and 8 of 30 mismatch samples take 5.05 to 7.04 us, past the specification's 5 us. The cause is the slew above: the OTA's tail current is a copy of the branch current that it is still raising, so NGATE climbs across the 5 pF Cc slowly. No fix yet. The case stands in `signoff/pending` until the start-up is mended, and CI's three corners still meet the row (2.07 us at slow).
+The settled-state check led to the start-up bench at ff, 1.9 V, -40 C with high resistors and capacitors, a crossing outside CI. Nominal start-up there is 4.03 us, and 8 of 30 mismatch samples take 5.05 to 7.04 us, past the specification's 5 us. The cause is the slew above: the OTA's tail current is a copy of the branch current that it is still raising, so NGATE climbs across the 5 pF Cc slowly. The same start-up took 5.33 us nominal at fs, 1.9 V, -40 C with high passives, which then became the lock's fourth corner, fs_cold. The mechanism and its fix are in the next entries.
+
+## Injector released on the slow node
+The injector sensed VG, and VG carries about 2 pF of long-L source gates on one branch current. At fs_cold the three injector units pushed about 13 uA into NGATE, which charged Cc directly, and VG moved only after the driver current was far past its final value. NGATE overshot to 0.87 V against 0.52 V, the branch current peaked at ten times its final value, the OTA drove NGATE back below its final value, and the current collapsed to a sixth of its final value with SU still high. The OTA then climbed back over Cc on a tail of about 0.3 uA. Before the fix (`make startup-samples` on 1dee9a2, draw 16) 17 of 30 samples at fs_cold and 7 of 30 at the cold fast crossing took over 5 us. Fix: the last entry below.
+
+## Start-up released on VGC alone
+Moving the sense inverter's PMOS to VGC, which follows NGATE within tens of nanoseconds, took the overshoot away, but VG then fell from VDD on the driver current alone, about 1.3 V across 2 pF at 1 uA. Start-up took 3.7 us at fs_cold, 2.5 us at fast and 3.7 us at ss, 1.7 V, 125 C with high passives (on a copy of the extraction with the devices changed, sense W 4, L 1). A VGC copy of the driver's size also left the inverter's NMOS, whose gate was on VGC too, strong against it at ff, 1.9 V, -40 C, where SU stayed at 0.83 V with current in the injector.
+
+## VG pulled down by a PMOS
+A PMOS from VG to VSS with its gate on SU stops at one PMOS threshold above ground. At 1.9 V and -40 C that is where the branch sources just begin to conduct, so VG was left at the onset and the driver still had to move it the rest of the way. Variants with this pull-down, on copies of the extraction, gave 1.2 to 2.8 us at fs_cold depending on where the sense inverter switched, a cliff that mismatch would cross. Read against the power-down state, the PMOS would also conduct there, because SU is low and VG is held at VDD, and the start-up bench cannot see that. Fix: an NMOS sink of about one branch current, gated by SU inverted and held off in power-down.
+
+## Filter capacitor charged by a held-back branch current
+With NGATE and VG moved quickly, ss at 1.7 V and 125 C with high passives still took 2.6 to 3.3 us. The V_CTAT filter capacitor hangs on VE1, so VE1 lagged VR by up to 0.3 V as the branches came up, the OTA read that as too much current and held NGATE back, and the capacitor then charged on the small current that the loop allowed. Fix: a PMOS from the injector's supply precharges VE1 while SU is low, and Q1 clamps it within a few tens of millivolts of V_CTAT. That crossing now takes 1.48 us.
+
+## Sense inverter with both gates on VG
+Keeping both devices of the sense inverter on VG, with the VG sink and precharge added, gave 7.0 us at fs_cold: the injector again ran until VG moved, with the overshoot of the first entry. Fix (the design now): the sense PMOS is on VGC (W 1.5, L 1) and the inverter's NMOS stays on VG, so SU stays low while the driver's copy still runs ahead of the branch current, and goes low again if VG rises. Five injector units, the VG sink (W 0.5, L 20) and the VE1 precharge (W 0.42, L 4) act while SU is low. Start-up on the extracted core is 1.56, 1.80, 1.10 and 1.15 us at tt, slow, fast and fs_cold, and 30 mismatch samples each at fs_cold and at the cold fast crossing take 1.02 to 1.45 us and 1.10 to 1.63 us (`make startup-samples` on 6efdd83, draw 16). The injector carries no current once settled, to the bench's resolution.
+
+## Injector current read through an ammeter
+The first injector-current figure took the current of a copy of the injector through a 0 V source. The copy's gate and drain follow SU and NGATE, which ripple with every ramp, and their displacement currents of about 55 nA peak left up to 9 pA in a time average, so two mismatch samples read as a leaking injector. Fix: the bench reads the copy's channel current from the device itself, which holds no displacement current, and that is below 0.02 pA at every corner.
 
 ## Noise deck without a solution
 The first `.noise` deck of the reading-noise record stopped with "Too many iterations without convergence" and "ac input not found": its input sources had no AC value, and the operating point of the powered-up core needs gmin stepping, which ran out of iterations. Fix: the sources carry an AC value and the deck sets `itl1=500 itl2=500`. The comparator's trip search steps the VC sweep coarsely (0.5 mV, then 5 uV), because each sweep point takes gmin stepping again.
