@@ -307,7 +307,7 @@ fast    1.27 C       0.76 C   -0.024 C     152 / 363    1.12 / 0.52 C  0.45%    
 ``make records`` on 6efdd83, with fs_cold added, gave one reading 1.38 / 1.60 / 1.48 / 1.74 C,
 settled 0.12 / 0.42 / 0.78 / 0.39 C and tester trim 0.021 / -0.031 / -0.051 / 0.007 C at tt /
 slow / fast / fs_cold, with 91 / 219 counts and 1.86 / 0.86 C a count at -40 / 125 C at fs_cold
-(7.3 CPU minutes). These differ from the figures of 7eb44c5 by up to 0.14 C one reading and
+(7.3 CPU minutes). These differ from the figures of 7eb44c5 by up to 0.24 C one reading and
 0.10 C settled. The new start-up moves the oscillator's phase in the window, which sets each
 reading's quantisation, but which change since 7eb44c5 moved the settled figures was not run
 apart.
