@@ -330,6 +330,11 @@ CPU time
 With the fourth corner, ``make signoff`` on 6efdd83 (``signoff run`` on both configurations side
 by side, 8 cores) took 16 min 3 s of wall time and 101 CPU minutes, and ended ``SIGNOFF PASS``
 for both. The 44 tempco points (four corners, each nominal and ten samples) are most of it.
+The CI run of 44d5e8c (``bash .ci/run`` on a clean clone, empty HOME, 8 cores, the README's
+first command and then ``make test``) took 18 min 55 s of wall time and 105 CPU minutes (103.7
+user, 1.2 system), ended ``SIGNOFF PASS`` for both configurations with every planted fault
+caught, and gave every figure of that sign-off to the last printed digit. On a two-core machine
+the same work would take about 55 minutes of wall time.
 
 The CI run of b23f577 (``bash .ci/run`` on a clean clone, empty HOME, 8 cores, the README's
 first command and then ``make test``) took 17 min 26 s of wall time and 87 CPU minutes, and

@@ -144,8 +144,9 @@ end of the run, which it holds under 1 pA.
 
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores runs the README's first command
 and then `make test`. On 6efdd83 the sign-off alone (`make signoff`, both configurations) took
-16 min 3 s and 101 CPU minutes. The times of whole CI runs are in `doc/review_runs.rst` (CPU
-time).
+16 min 3 s and 101 CPU minutes. The whole CI run of 44d5e8c took 18 min 55 s and 105 CPU minutes,
+ended `SIGNOFF PASS` for both configurations and gave the same figures; the times of earlier
+runs are in `doc/review_runs.rst` (CPU time).
 
 ## Layout of the repository
 
