@@ -14,7 +14,12 @@ for bench in comp startup loop; do
         --corner ss_hot_1v7,ff_cold_1v9,ff_cold_1v9_rchigh > "$out/$bench.txt" 2>&1
 done
 
-for bench in tempco comp startup loop; do
+# start-up over every process and passive corner at both supply and temperature ends
+signoff sim review/crossings.toml startup -j 8 --samples 0 --out "$out/startup_sweep" \
+    --corner tt_rclow,tt_rchigh,ff_rclow,ff_rchigh,ss_rclow,ss_rchigh,sf_rclow,sf_rchigh,fs_rclow,fs_rchigh \
+    --at vdd=1.7,1.9 --at temp=-40,125 > "$out/startup_sweep.txt" 2>&1
+
+for bench in tempco comp startup loop startup_sweep; do
     echo "== $bench"
-    grep -E "^$bench " "$out/$bench.txt"
+    grep -E "^(tempco|comp|startup|loop) " "$out/$bench.txt"
 done

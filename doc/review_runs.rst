@@ -41,7 +41,8 @@ ff, 1.9 V, -40 C, high  6efdd83     1.10 to 1.63 us         0          0
 Each run of 30 samples took about 4 CPU minutes. The start-up was also swept over every process
 of the kit (tt, ff, ss, sf, fs), both passive corners, both supply ends and both temperature
 ends on 6efdd83 (``signoff sim review/crossings.toml startup`` over the ten process and passive
-corners with ``--at vdd=1.7,1.9 --at temp=-40,125``, 40 runs, 8.5 CPU minutes):
+corners with ``--at vdd=1.7,1.9 --at temp=-40,125``, 40 runs, 8.5 CPU minutes, which ``make
+crossings`` now runs too):
 
 ===============  ============  ============  ============  ============
 process,         1.7 V, -40 C  1.9 V, -40 C  1.7 V, 125 C  1.9 V, 125 C
@@ -65,6 +66,13 @@ high passives (2.17 us). The other short benches at the crossings of the last se
 6efdd83: start-up 1.48, 1.39 and 1.45 us, comparator delay 3.70, 3.05 and 3.54 ns, and phase
 margin 70.9, 62.5 and 71.4 degrees at ss 1.7 V 125 C, ff 1.9 V -40 C and ff 1.9 V -40 C with
 high passives (``make crossings`` on 6efdd83).
+
+With CHOP high through the start-up (the bench's CHOP source at VDD, on a copy of 6efdd83) the
+four corners read 1.557, 1.803, 1.108 and 1.160 us, within 6 ns of CHOP low. A fresh draw of ten
+tempco samples at each of the four corners (``signoff sim signoff/peltick.toml tempco --samples
+10 --seed 7`` on 6efdd83, 68 CPU minutes) gave 0.12 to 1.07 C (tt), 0.31 to 1.13 C (slow),
+0.32 to 1.46 C (fast) and 0.31 to 1.11 C (fs_cold) after trim, with every state settled (worst
+drift 0.036%), and ``review/budget.py`` over that draw sums to 4.36 C at worst (slow, -40 C).
 
 The new devices moved Magic's numbering of the extracted devices, and ngspice draws each
 device's mismatch in netlist order, so the fixed seeds of CI now draw other samples than on

@@ -38,7 +38,7 @@ xsap2 da CHOPB VR  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24
 xsbn2 db CHOP  VE1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsbp2 db CHOPB VE1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* start-up: SU stays low while the VGC copy of NGATE draws less current than VG does.
+* start-up: SU is low while VG stays high against VGC. The sense PMOS sees VGC and the NMOS sees VG.
 * VGC follows NGATE within tens of nanoseconds, so the injector lets go before NGATE overshoots,
 * and it comes back if VG is still high. VG itself is pulled down while SU is low, because its
 * 2 pF of source gates would otherwise slew on the driver current alone.

@@ -8,38 +8,25 @@ the worst of each term anywhere is printed beside it as the looser bound.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from peltick_measure import MeasureError, load_curve  # noqa: E402
+from peltick_measure.figures import read_figures  # noqa: E402
+from tempco import TEMPS, tag  # noqa: E402
 
 WINDOW_S = 2 / 32768.0
-TEMPS = (-40, -10, 10, 27, 45, 70, 100, 125)
-
-
-def tag(temp):
-    return f"m{-temp:g}c" if temp < 0 else f"{temp:g}c"
 
 
 def figures(log):
     """Settled error after trim (C) and frequency (Hz) at each temperature of one tempco log."""
-    if not log.is_file():
-        raise MeasureError(f"{log} is missing")
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text(errors="replace")))
-    points = {}
-    for temp in TEMPS:
-        names = (f"trimmed_c_{tag(temp)}", f"freq_mhz_{tag(temp)}")
-        if not all(name in found for name in names):
-            raise MeasureError(f"{log} lacks {' or '.join(name for name in names if name not in found)}")
-        try:
-            points[temp] = (float(found[names[0]]), float(found[names[1]]) * 1e6)
-        except ValueError:
-            raise MeasureError(f"{log} holds a figure at {temp} C that is not a number") from None
-    return points
+    names = [f"{kind}_{tag(temp)}" for temp in TEMPS for kind in ("trimmed_c", "freq_mhz")]
+    found = read_figures(log, names)
+    return {temp: (found[f"trimmed_c_{tag(temp)}"], found[f"freq_mhz_{tag(temp)}"] * 1e6) for temp in TEMPS}
 
 
 def count_c(curve, temp, freq_hz):

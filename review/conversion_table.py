@@ -2,9 +2,13 @@
 """Table of every conversion_settled run under the given folders, and the worst error."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from peltick_measure import MeasureError  # noqa: E402
+from peltick_measure.figures import read_figures  # noqa: E402
 
 COLUMNS = ("count", "f_high_mhz", "f_low_mhz", "expected_count", "count_error", "error_c", "window_count", "high_drift_ppm", "low_drift_ppm")
 
@@ -14,16 +18,10 @@ class TableError(Exception):
 
 
 def figures(path):
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text(errors="replace")))
-    missing = [name for name in COLUMNS if name not in found]
-    if missing:
-        raise TableError(f"{path} lacks {', '.join(missing)}")
     try:
-        return {name: float(found[name]) for name in COLUMNS}
-    except ValueError:
-        raise TableError(f"{path} holds a figure that is not a number") from None
+        return read_figures(path, COLUMNS)
+    except MeasureError as error:
+        raise TableError(str(error)) from None
 
 
 def runs(folder):

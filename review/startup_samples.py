@@ -2,40 +2,28 @@
 """Start-up time of every mismatch sample in signoff sim folders of the startup bench, and how many miss."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from peltick_measure import MeasureError  # noqa: E402
+from peltick_measure.figures import read_figures  # noqa: E402
+
 LIMIT_US, STRETCH_US = 5.0, 2.0
-
-
-class SampleError(Exception):
-    pass
-
-
-def settle(path):
-    if not path.is_file():
-        raise SampleError(f"{path} is missing")
-    found = re.findall(r"(?m)^settle_us = (\S+)$", path.read_text(errors="replace"))
-    if len(found) != 1:
-        raise SampleError(f"{path} gives settle_us {len(found)} times, not once")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise SampleError(f"{path} gives a settle_us that is not a number") from None
 
 
 def samples(folder):
     """Settling times of the mismatch samples under a run folder, by corner."""
     bench = Path(folder) / "spec" / "startup"
     if not bench.is_dir():
-        raise SampleError(f"{bench} is missing")
+        raise MeasureError(f"{bench} is missing")
     found = {}
     for run in sorted(path for path in bench.iterdir() if path.is_dir() and "_sample_" in path.name):
         corner = run.name.partition("_sample_")[0]
-        found.setdefault(corner, []).append(settle(run / "post.log"))
+        found.setdefault(corner, []).append(read_figures(run / "post.log", ["settle_us"])["settle_us"])
     if not found:
-        raise SampleError(f"{bench} holds no mismatch samples")
+        raise MeasureError(f"{bench} holds no mismatch samples")
     return found
 
 
@@ -53,7 +41,7 @@ def main():
         for folder in args.folders:
             for corner, times in samples(folder).items():
                 print(f"{corner}: {summary(times)}")
-    except SampleError as error:
+    except MeasureError as error:
         print(f"startup_samples: {error}", file=sys.stderr)
         return 1
     return 0

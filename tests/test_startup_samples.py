@@ -5,7 +5,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "review"))
 
-from startup_samples import SampleError, samples, summary  # noqa: E402
+from startup_samples import samples, summary  # noqa: E402
+
+from peltick_measure import MeasureError  # noqa: E402
 
 
 def sample(folder, name, text):
@@ -31,13 +33,13 @@ def test_summary_in_both_orders(times):
 @pytest.mark.parametrize("text", ["", "settle_us = fast\n", "settle_us = 1.0\nsettle_us = 2.0\n"])
 def test_garbled_sample(tmp_path, text):
     sample(tmp_path, "tt_sample_1", text)
-    with pytest.raises(SampleError):
+    with pytest.raises(MeasureError):
         samples(tmp_path)
 
 
 def test_no_samples(tmp_path):
     sample(tmp_path, "tt", "settle_us = 1.0\n")
-    with pytest.raises(SampleError):
+    with pytest.raises(MeasureError):
         samples(tmp_path)
-    with pytest.raises(SampleError):
+    with pytest.raises(MeasureError):
         samples(tmp_path / "absent")

@@ -67,8 +67,9 @@ that corner only here, and the datasheet gives their figures at all four. Both s
 are met at every corner. The trim-error stretch goal judges the nominal runs, and the worst of
 the forty mismatch samples reads 1.71 C (fast). Outside the sign-off, the
 crossings of the specification's ranges miss the 2 C stretch goal at ff, 1.9 V with high
-passives (2.12 C nominal, up to 3.17 C in ten mismatch samples), and there one reading's error
-budget reaches 4.99 C against the specification's 5 C, which stands in `signoff/pending`
+passives (2.12 C nominal, up to 3.17 C in ten mismatch samples, `make crossings` and `make
+budget` on 6efdd83), and there one reading's error budget reaches 4.99 C against the
+specification's 5 C, which stands in `signoff/pending`
 (`doc/review_runs.rst`, crossings and the reading budget). The time of a whole CI run is under
 "CI time" below.
 
@@ -137,8 +138,9 @@ stays low while the driver's copy runs ahead of the branch current, and goes low
 rises. While SU is low, five injector units lift NGATE, an NMOS sink of about one branch
 current pulls VG down, and a PMOS precharges VE1 and the V_CTAT filter, which Q1 clamps near
 V_CTAT. Every start-up device is off once the loop runs and in power-down. Start-up takes 1.10
-to 1.80 us at the four corners, and the start-up bench also prints the injector's current at the
-end of the run, which it holds under 1 pA.
+to 1.80 us at the four corners (sign-off, 6efdd83) and at most 2.17 us over every process,
+passive corner, supply end and temperature end (`make crossings` on 6efdd83), and the start-up
+bench also prints the injector's current at the end of the run, which it holds under 1 pA.
 
 ## CI time
 

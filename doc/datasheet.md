@@ -341,8 +341,8 @@ peltick_comp and peltick_ramp are not drawn yet.
 - A reading can miss the specification's 5 C at ff, 1.9 V and 125 C with high resistors and
   capacitors: the error budget of one reading reaches 4.99 C there in one of ten mismatch
   samples, with a settled error after trim of 3.17 C, and leaves no margin. Over the sign-off's
-  four corners and their samples the budget reaches 4.54 C. The case stands open in the
-  pending list.
+  four corners and their samples the budget reaches 4.54 C (`make budget` on 6efdd83). The case
+  stands open in the pending list.
 - Only peltick_bgr (core, OTA and mirror) is drawn and extracted. The comparator and the ramp
   are simulated on their schematics with estimated wire loads.
 - Magic's extraction adds each MIM capacitor's plate overlap again as wiring capacitance. No
@@ -355,9 +355,10 @@ peltick_comp and peltick_ramp are not drawn yet.
   mismatch samples there. ff at 1.7 V with high passives gives 1.73 C, and the other five
   crossings 0.65 to 1.17 C (`make crossings` and `make budget` on 6efdd83, review runs).
 - Start-up meets the specification's 5 us and the 2 us stretch goal at the four corners of the
-  sign-off (1.10 to 1.80 us) and in 30 mismatch samples each at fs_cold and at ff, 1.9 V,
-  -40 C with high passives (at most 1.63 us). Over every process, passive corner, supply end and
-  temperature end it takes at most 2.17 us (ss, 1.9 V, -40 C, high passives), which misses the
+  sign-off (1.10 to 1.80 us, sign-off of 6efdd83) and in 30 mismatch samples each at fs_cold
+  and at ff, 1.9 V, -40 C with high passives (at most 1.63 us, `make startup-samples` on
+  6efdd83). Over every process, passive corner, supply end and temperature end it takes at most
+  2.17 us (ss, 1.9 V, -40 C, high passives, `make crossings` on 6efdd83), which misses the
   stretch goal there only.
 - Mismatch is covered by ten fixed-seed samples at each corner, not by a statistical yield
   figure.

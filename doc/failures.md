@@ -113,6 +113,12 @@ With NGATE and VG moved quickly, ss at 1.7 V and 125 C with high passives still 
 ## Sense inverter with both gates on VG
 Keeping both devices of the sense inverter on VG, with the VG sink and precharge added, gave 7.0 us at fs_cold: the injector again ran until VG moved, with the overshoot of the first entry. Fix (the design now): the sense PMOS is on VGC (W 1.5, L 1) and the inverter's NMOS stays on VG, so SU stays low while the driver's copy still runs ahead of the branch current, and goes low again if VG rises. Five injector units, the VG sink (W 0.5, L 20) and the VE1 precharge (W 0.42, L 4) act while SU is low. Start-up on the extracted core is 1.56, 1.80, 1.10 and 1.15 us at tt, slow, fast and fs_cold, and 30 mismatch samples each at fs_cold and at the cold fast crossing take 1.02 to 1.45 us and 1.10 to 1.63 us (`make startup-samples` on 6efdd83, draw 16). The injector carries no current once settled, to the bench's resolution.
 
+## Implant spacing in the redrawn start-up
+The first drawing of the new start-up placed the reset NMOS 0.6 um from the long sink and the
+two NMOS of the sub inverter 0.6 um apart. Their nsdm implants, each 0.125 um beyond its
+diffusion, came 0.35 um apart against the 0.38 um of nsdm.1, which the kit's KLayout deck
+flagged at both places. Fix: the sink and the inverter's reset NMOS moved 0.1 um further out.
+
 ## Injector current read through an ammeter
 The first injector-current figure took the current of a copy of the injector through a 0 V source. The copy's gate and drain follow SU and NGATE, which ripple with every ramp, and their displacement currents of about 55 nA peak left up to 9 pA in a time average, so two mismatch samples read as a leaking injector. Fix: the bench reads the copy's channel current from the device itself, which holds no displacement current, and that is below 0.02 pA at every corner.
 
