@@ -343,6 +343,11 @@ first command and then ``make test``) took 18 min 55 s of wall time and 105 CPU 
 user, 1.2 system), ended ``SIGNOFF PASS`` for both configurations with every planted fault
 caught, and gave every figure of that sign-off to the last printed digit. On a two-core machine
 the same work would take about 55 minutes of wall time.
+The CI run of 98301e8 (the same kind of run, after the review mends, which also give the core's
+own configuration its fs_cold corner) took 21 min 51 s and 118 CPU minutes (116.7 user, 1.3
+system), ended ``SIGNOFF PASS`` for both configurations with every planted fault caught, and
+again gave every figure of the sign-off of 6efdd83. On two cores that is about an hour of wall
+time, inside CI's two hours.
 
 The CI run of b23f577 (``bash .ci/run`` on a clean clone, empty HOME, 8 cores, the README's
 first command and then ``make test``) took 17 min 26 s of wall time and 87 CPU minutes, and

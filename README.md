@@ -146,9 +146,9 @@ bench also prints the injector's current at the end of the run, which it holds u
 
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores runs the README's first command
 and then `make test`. On 6efdd83 the sign-off alone (`make signoff`, both configurations) took
-16 min 3 s and 101 CPU minutes. The whole CI run of 44d5e8c took 18 min 55 s and 105 CPU minutes,
-ended `SIGNOFF PASS` for both configurations and gave the same figures; the times of earlier
-runs are in `doc/review_runs.rst` (CPU time).
+16 min 3 s and 101 CPU minutes. The whole CI run of 98301e8 took 21 min 51 s and 118 CPU
+minutes, ended `SIGNOFF PASS` for both configurations and gave the same figures; the times of
+earlier runs are in `doc/review_runs.rst` (CPU time).
 
 ## Layout of the repository
 
