@@ -23,7 +23,8 @@ module logic_tb;
     localparam real V_CTAT   = 0.69181;
     localparam real V_OFFSET = 2.557e-3;
     localparam real T_COMP   = 3.328e-9;
-    localparam real T_RESET  = 8.828e-9;
+    localparam real V_START  = 0.0;
+    localparam real T_SWITCH = 1.0e-9;
     localparam real T_START  = 0.0878e-6;
     localparam int  RATES    = 5;
     localparam int  PHASES   = 8;
@@ -67,11 +68,11 @@ module logic_tb;
     endfunction
 
     function automatic real model_mhz(input real current);
-        return 1.0e-6 / (C_EFF * (V_CTAT + V_OFFSET) / current + T_COMP + T_RESET);
+        return 1.0e-6 / (C_EFF * (V_CTAT + V_OFFSET - V_START) / current + T_COMP + T_SWITCH);
     endfunction
 
     function automatic real low_current(input real mhz);
-        return C_EFF * (V_CTAT + V_OFFSET) / (1.0e-6 / mhz - T_COMP - T_RESET);
+        return C_EFF * (V_CTAT + V_OFFSET - V_START) / (1.0e-6 / mhz - T_COMP - T_SWITCH);
     endfunction
 
     function automatic real start_delay(input int index);
@@ -93,7 +94,7 @@ module logic_tb;
             .I_PTAT_LOW(low_current(rate_mhz(index / PHASES))),
             .I_PTAT_HIGH((1.0 + CHOP_SKEW) * low_current(rate_mhz(index / PHASES))),
             .V_CTAT_LOW(V_CTAT), .V_CTAT_HIGH(V_CTAT), .C_EFF(C_EFF), .V_OFFSET(V_OFFSET),
-            .T_COMP(T_COMP), .T_RESET(T_RESET), .T_START(start_delay(index))
+            .V_START(V_START), .T_COMP(T_COMP), .T_SWITCH(T_SWITCH), .T_START(start_delay(index))
         ) model (
             .vdd(1.8), .vss(0.0), .pwrup(model_pwrup[index]), .chop(chop), .osc(model_osc[index])
         );

@@ -10,11 +10,12 @@ xbp pwin 0 0 vdl vdl pwrup sky130_fd_sc_hd__buf_2
 xbc chin 0 0 vdl vdl chop sky130_fd_sc_hd__buf_2
 
 * bandgap with its real loads: comparator and ramp
-* VC is held mid-ramp so the oscillator rests and the operating point has a solution.
-xbgr  vdd 0 pwrup chop otaout ngate vctat vc vgc peltick_bgr
+* IPTAT and VC are held mid-ramp so the oscillator rests and the operating point has a solution.
+xbgr  vdd 0 pwrup chop otaout ngate vctat iptat vgc peltick_bgr
 xcomp vdd 0 pwrup vc vctat vgc trip peltick_comp
-xramp vdd 0 pwrup vc trip osc peltick_ramp
-vvc vc 0 0.35
+xramp vdd 0 pwrup iptat vc trip osc peltick_ramp
+vvc iptat 0 0.35
+vhold vc 0 0.35
 
 * Tian probe
 vinj ngate otaout dc 0 ac {vac}

@@ -43,7 +43,8 @@ def main():
         print(f"model_freq_error_pct_{state} = {100 * (model_hz(parameters, state == 'high') / freq - 1):.4f}")
         print(f"c_eff_ff_{state} = {terms.c_eff * 1e15:.2f}")
         print(f"t_comp_ns_{state} = {terms.t_comp * 1e9:.3f}")
-        print(f"t_reset_ns_{state} = {terms.t_reset * 1e9:.3f}")
+        print(f"t_switch_ns_{state} = {terms.t_switch * 1e9:.3f}")
+        print(f"v_start_mv_{state} = {terms.v_start * 1e3:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -10,7 +10,8 @@ module model_tb;
     parameter real C_EFF       = 0.80187e-12;
     parameter real V_OFFSET    = 2.557e-3;
     parameter real T_COMP      = 3.328e-9;
-    parameter real T_RESET     = 8.828e-9;
+    parameter real V_START     = 0.0;
+    parameter real T_SWITCH    = 1.0e-9;
     parameter real T_START     = 0.0878e-6;
     parameter real VDD         = 1.8;
 
@@ -35,7 +36,8 @@ module model_tb;
     peltick_analog #(
         .I_PTAT_LOW(I_PTAT_LOW), .I_PTAT_HIGH(I_PTAT_HIGH),
         .V_CTAT_LOW(V_CTAT_LOW), .V_CTAT_HIGH(V_CTAT_HIGH),
-        .C_EFF(C_EFF), .V_OFFSET(V_OFFSET), .T_COMP(T_COMP), .T_RESET(T_RESET), .T_START(T_START)
+        .C_EFF(C_EFF), .V_OFFSET(V_OFFSET), .V_START(V_START), .T_COMP(T_COMP), .T_SWITCH(T_SWITCH),
+        .T_START(T_START)
     ) analog (
         .vdd(vdd), .vss(vss), .pwrup(pwrup), .chop(chop), .osc(osc)
     );

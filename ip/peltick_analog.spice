@@ -1,7 +1,7 @@
 * peltick_analog: bandgap, comparator and ramp
 
 .subckt peltick_analog VDD VSS PWRUP CHOP OSC
-xbgr  VDD VSS PWRUP CHOP ngate ngate vctat vc vgc peltick_bgr
+xbgr  VDD VSS PWRUP CHOP ngate ngate vctat iptat vgc peltick_bgr
 xcomp VDD VSS PWRUP vc vctat vgc trip peltick_comp
-xramp VDD VSS PWRUP vc trip OSC peltick_ramp
+xramp VDD VSS PWRUP iptat vc trip OSC peltick_ramp
 .ends

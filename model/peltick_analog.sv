@@ -1,8 +1,8 @@
 `timescale 1ns/1fs
 
 // Real-number model of peltick_analog. The PTAT current of the present CHOP state charges
-// C_EFF from zero until the ramp passes V_CTAT plus the offset of its threshold, so one period is
-// C_EFF (V_CTAT + V_OFFSET) / I_PTAT + T_COMP + T_RESET. The constants come from the model
+// C_EFF from V_START until the ramp passes V_CTAT plus the offset of its threshold, so one period is
+// C_EFF (V_CTAT + V_OFFSET - V_START) / I_PTAT + T_COMP + T_SWITCH. The constants come from the model
 // bench (benches/model.py) at one corner, and the defaults are its figures at tt.
 module peltick_analog #(
     // bandgap, one value a CHOP state
@@ -15,7 +15,8 @@ module peltick_analog #(
     parameter real C_EFF    = 0.80187e-12,   // F, I_PTAT over the ramp slope at mid-ramp
     parameter real V_OFFSET = 2.557e-3,      // V, V_CTAT's kickback ripple where the ramp meets it
     parameter real T_COMP   = 3.328e-9,      // s, VC crossing V_CTAT to TRIP at mid-supply
-    parameter real T_RESET  = 8.828e-9,      // s, TRIP to the ramp's restart
+    parameter real V_START  = 0.0,           // V, where the next capacitor's ramp starts
+    parameter real T_SWITCH = 1.0e-9,        // s, TRIP to the next capacitor's ramp
     parameter real T_START  = 0.0878e-6,     // s, PWRUP to the first ramp
 
     // supply range the constants hold for
@@ -56,7 +57,7 @@ module peltick_analog #(
     task automatic ramp();
         real  remaining;
         logic state;
-        vc = 0.0;
+        vc = V_START;
         last_update = $realtime;
         forever begin
             state = chop;
@@ -79,14 +80,15 @@ module peltick_analog #(
             ramp();
             #(T_COMP * NS);
             osc = 1'b1;
-            #(T_RESET * NS);
+            #(T_SWITCH * NS);
             osc = 1'b0;
         end
     endtask
 
     initial
         if (!(I_PTAT_LOW > 0.0 && I_PTAT_HIGH > 0.0 && V_CTAT_LOW > 0.0 && V_CTAT_HIGH > 0.0 && C_EFF > 0.0 &&
-              T_COMP >= 0.0 && T_RESET > 0.0 && T_START >= 0.0))
+              T_COMP >= 0.0 && T_SWITCH > 0.0 && T_START >= 0.0 &&
+              V_START < V_CTAT_LOW && V_START < V_CTAT_HIGH))
             $fatal(1, "peltick_analog model: a current, voltage or capacitance is not positive, or a time is negative");
 
     // Power-down stops the oscillator at once, with OSC low and C_T empty.

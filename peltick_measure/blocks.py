@@ -9,11 +9,11 @@ from .ramp import RampTerms, ramp_terms
 from .sweep import Timing, check_log, deck, run_ngspice
 from .wrdata import read_wrdata
 
-# peltick_analog as in ip/peltick_analog.spice, with a 0 V source between IPTAT and VC
+# peltick_analog as in ip/peltick_analog.spice, with a 0 V source in the IPTAT line
 CIRCUIT = ("xbgr vdd 0 pwrup chop ngate ngate vctat iptat vgc peltick_bgr",
-           "viptat iptat vc 0",
+           "viptat iptat iramp 0",
            "xcomp vdd 0 pwrup vc vctat vgc trip peltick_comp",
-           "xramp vdd 0 pwrup vc trip osc peltick_ramp")
+           "xramp vdd 0 pwrup iramp vc trip osc peltick_ramp")
 VECTORS = ("v(osc)", "v(chop)", "v(pwrup)", "v(vc)", "v(vctat)", "v(trip)", "i(viptat)")
 NAMES = ["osc", "chop", "pwrup", "vc", "vctat", "trip", "i(viptat)"]
 
@@ -30,7 +30,7 @@ class BlockPoint:
 
     def t_start(self):
         """PWRUP to the first ramp, so that the model's first OSC rise lands where the transistors' does."""
-        return self.first_osc - (self.low.model_period() - self.low.t_reset)
+        return self.first_osc - (self.low.model_period() - self.low.t_switch)
 
 
 def measure(record, run, timing):

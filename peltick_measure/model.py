@@ -11,24 +11,26 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "rtl" / "peltick_ctrl.sv", ROOT / "model" / "peltick_analog.sv", ROOT / "benches" / "model_tb.sv")
 CLK_HZ = 32768.0
 PARAMETERS = ("I_PTAT_LOW", "I_PTAT_HIGH", "V_CTAT_LOW", "V_CTAT_HIGH", "C_EFF", "V_OFFSET",
-              "T_COMP", "T_RESET", "T_START")
+              "V_START", "T_COMP", "T_SWITCH", "T_START")
 
 
 def parameters_from(point):
-    """Model constants from one BlockPoint. C_eff, the offset, delay and reset are the means of both states."""
+    """Model constants from one BlockPoint. C_eff, the offset, start voltage, delay and switch-over are the means of both states."""
     low, high = point.low, point.high
     return {"I_PTAT_LOW": low.i_ptat, "I_PTAT_HIGH": high.i_ptat,
             "V_CTAT_LOW": low.v_ctat, "V_CTAT_HIGH": high.v_ctat,
             "C_EFF": (low.c_eff + high.c_eff) / 2, "V_OFFSET": (low.v_offset + high.v_offset) / 2,
-            "T_COMP": (low.t_comp + high.t_comp) / 2, "T_RESET": (low.t_reset + high.t_reset) / 2,
+            "V_START": (low.v_start + high.v_start) / 2,
+            "T_COMP": (low.t_comp + high.t_comp) / 2, "T_SWITCH": (low.t_switch + high.t_switch) / 2,
             "T_START": point.t_start()}
 
 
 def model_hz(parameters, chop):
     """The model's frequency in one CHOP state, from its own equation."""
     state = "HIGH" if chop else "LOW"
-    ramp = parameters["C_EFF"] * (parameters[f"V_CTAT_{state}"] + parameters["V_OFFSET"]) / parameters[f"I_PTAT_{state}"]
-    return 1.0 / (ramp + parameters["T_COMP"] + parameters["T_RESET"])
+    swing = parameters[f"V_CTAT_{state}"] + parameters["V_OFFSET"] - parameters["V_START"]
+    ramp = parameters["C_EFF"] * swing / parameters[f"I_PTAT_{state}"]
+    return 1.0 / (ramp + parameters["T_COMP"] + parameters["T_SWITCH"])
 
 
 def run_model(folder, parameters, windows=0, gate_ns=500e3, start_ns=1000.0, name="model"):

@@ -18,29 +18,28 @@ class RampTerms:
     v_offset: float
     c_eff: float
     t_comp: float
-    t_reset: float
+    t_switch: float
+    v_start: float
     period: float
     periods: int
 
     def model_period(self):
-        """The model's period: ramp from an empty C_T to the threshold, then delay and reset."""
-        return self.c_eff * (self.v_ctat + self.v_offset) / self.i_ptat + self.t_comp + self.t_reset
+        """The model's period: ramp from the start voltage to the threshold, then delay and switch-over."""
+        return self.c_eff * (self.v_ctat + self.v_offset - self.v_start) / self.i_ptat + self.t_comp + self.t_switch
 
 
 def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
-    """Ramp current, CTAT voltage and its offset, effective capacitance, comparator delay and reset interval.
+    """Ramp current, CTAT voltage and its offset, effective capacitance, comparator delay, switch-over and start voltage.
 
     Each period runs from one TRIP rise to the next. Its ramp current is read where VC passes
     half of V_CTAT, and the slope there is taken between 40% and 60% of V_CTAT, so
     C_eff = I_PTAT / slope. V_CTAT is the mean over the window, and the offset is how far
     above it V_CTAT stands where the ramp crosses it, because the comparator's kickback
     ripples the filtered line. The comparator delay runs from VC crossing V_CTAT to TRIP at
-    mid-supply. The reset interval runs from TRIP to the ramp's restart from an empty C_T.
-    Where VC dips below zero (the reset switch's charge kicks it down as it opens) C_T was
-    emptied, and the restart is where the mid-ramp line crosses zero, so the climb back and
-    the mirror's slow first nanoseconds count as reset. Where VC stays above zero the switch
-    has left charge behind, which the model knows nothing of: the restart is then where VC
-    leaves its lowest value by step, less the time the slope takes to climb step.
+    mid-supply. The ramp restarts where VC last leaves its lowest value by step, less the
+    time the slope takes to climb step, so the switch-over runs from TRIP to there. The start
+    voltage is the mid-ramp line's value at the restart: the charge that the comparator's input
+    and the switches hand to the new capacitor, and any charge a reset left behind.
     """
     time, vc = signals._arrays(time, vc)
     for name, signal in (("vctat", vctat), ("trip", trip), ("current", current)):
@@ -59,7 +58,7 @@ def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
     if not 0 < v_ctat < supply:
         raise MeasureError(f"V_CTAT of {v_ctat:g} V is outside the supply")
 
-    currents, capacitances, delays, resets, offsets = [], [], [], [], []
+    currents, capacitances, delays, switches, starts, offsets = [], [], [], [], [], []
     for begin, end in zip(trips[:-1], trips[1:]):
         inside = (time >= begin) & (time <= end)
         if np.count_nonzero(inside) < 4:
@@ -81,14 +80,11 @@ def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
         if not current_mid > 0:
             raise MeasureError(f"the ramp current at {mid:g} s is {current_mid:g} A, not positive")
 
-        if low_value < 0:
-            restart = mid - 0.5 * v_ctat / slope
-        else:
-            leave = signals.crossings(time, vc, low_value + step, rising=True)
-            leave = leave[(leave >= low_time) & (leave <= mid)]
-            if not len(leave):
-                raise MeasureError(f"VC never leaves its lowest value in the period at {begin:g} s")
-            restart = float(leave[-1]) - step / slope
+        leave = signals.crossings(time, vc, low_value + step, rising=True)
+        leave = leave[(leave >= low_time) & (leave <= mid)]
+        if not len(leave):
+            raise MeasureError(f"VC never leaves its lowest value in the period at {begin:g} s")
+        restart = float(leave[-1]) - step / slope
 
         above = signals.crossings(time, vc - vctat, 0.0, rising=True)
         above = above[(above > mid) & (above < end)]
@@ -99,13 +95,15 @@ def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
         currents.append(current_mid)
         capacitances.append(current_mid / slope)
         delays.append(end - float(above[0]))
-        resets.append(restart - begin)
+        switches.append(restart - begin)
+        starts.append(0.5 * v_ctat - slope * (mid - restart))
 
-    if min(delays) <= 0 or min(resets) <= 0:
-        raise MeasureError("a comparator delay or reset interval is not positive")
+    if min(delays) <= 0 or min(switches) <= 0:
+        raise MeasureError("a comparator delay or switch-over is not positive")
     return RampTerms(i_ptat=float(np.mean(currents)), v_ctat=v_ctat, v_offset=float(np.mean(offsets)),
                      c_eff=float(np.mean(capacitances)),
-                     t_comp=float(np.mean(delays)), t_reset=float(np.mean(resets)),
+                     t_comp=float(np.mean(delays)), t_switch=float(np.mean(switches)),
+                     v_start=float(np.mean(starts)),
                      period=float((trips[-1] - trips[0]) / (len(trips) - 1)), periods=len(trips) - 1)
 
 

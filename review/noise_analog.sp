@@ -8,11 +8,12 @@ vch chin 0 0
 xbp pwin 0 0 vdl vdl pwrup sky130_fd_sc_hd__buf_2
 xbc chin 0 0 vdl vdl chop sky130_fd_sc_hd__buf_2
 
-* bandgap with its real loads; VC is held mid-ramp so the oscillator rests
-xbgr  vdd 0 pwrup chop ngate ngate vctat vc vgc peltick_bgr
+* bandgap with its real loads; IPTAT and VC are held mid-ramp so the oscillator rests
+xbgr  vdd 0 pwrup chop ngate ngate vctat iptat vgc peltick_bgr
 xcomp vdd 0 pwrup vc vctat vgc trip peltick_comp
-xramp vdd 0 pwrup vc trip osc peltick_ramp
-vvc vc 0 dc 0.35 ac 1
+xramp vdd 0 pwrup iptat vc trip osc peltick_ramp
+vvc iptat 0 dc 0.35 ac 1
+vhold vc 0 dc 0.35
 
 * noiseless probes: I_PTAT as a voltage, and dI/I - dV/V, the relative frequency change
 .param inom=1.6u vnom=0.69

@@ -4,9 +4,9 @@
 * peltick_analog with a zero-volt source in the IPTAT line, so the ramp current can be read
 .subckt analog_probe VDD VSS PWRUP CHOP OSC
 xbgr  VDD VSS PWRUP CHOP ngate ngate vctat iptat vgc peltick_bgr
-vammeter iptat vc 0
+vammeter iptat iramp 0
 xcomp VDD VSS PWRUP vc vctat vgc trip peltick_comp
-xramp VDD VSS PWRUP vc trip OSC peltick_ramp
+xramp VDD VSS PWRUP iramp vc trip OSC peltick_ramp
 .ends
 
 vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ xbc chin 0 0 vdl vdl chop sky130_fd_sc_hd__buf_2
 xana vdd 0 pwrup chop osc analog_probe
 
 .control
-save v(xana.vc) v(xana.vctat) v(xana.trip) i(v.xana.vammeter) v(xana.xramp.reset)
+save v(xana.vc) v(xana.vctat) v(xana.trip) i(v.xana.vammeter) v(xana.xramp.select)
 set wr_singlescale
 set wr_vecnames
 option temp=-40
@@ -27,8 +27,8 @@ let vc = v(xana.vc)
 let vctat = v(xana.vctat)
 let trip = v(xana.trip)
 let iramp = i(v.xana.vammeter)
-let reset = v(xana.xramp.reset)
-wrdata terms_-40.dat vc vctat trip iramp reset
+let select = v(xana.xramp.select)
+wrdata terms_-40.dat vc vctat trip iramp select
 destroy all
 
 option temp=27
@@ -37,8 +37,8 @@ let vc = v(xana.vc)
 let vctat = v(xana.vctat)
 let trip = v(xana.trip)
 let iramp = i(v.xana.vammeter)
-let reset = v(xana.xramp.reset)
-wrdata terms_27.dat vc vctat trip iramp reset
+let select = v(xana.xramp.select)
+wrdata terms_27.dat vc vctat trip iramp select
 destroy all
 
 option temp=125
@@ -47,8 +47,8 @@ let vc = v(xana.vc)
 let vctat = v(xana.vctat)
 let trip = v(xana.trip)
 let iramp = i(v.xana.vammeter)
-let reset = v(xana.xramp.reset)
-wrdata terms_125.dat vc vctat trip iramp reset
+let select = v(xana.xramp.select)
+wrdata terms_125.dat vc vctat trip iramp select
 destroy all
 .endc
 .end

@@ -36,7 +36,7 @@ def test_block_deck_wires_the_leaves_as_peltick_analog_does():
             wanted.append([words[0].lower()] + [ports.get(word, word.lower()) for word in words[1:]])
     used = [[word.lower() for word in line.split()] for line in CIRCUIT if not line.lower().startswith("v")]
     probe = [line.split() for line in CIRCUIT if line.lower().startswith("v")]
-    assert probe == [["viptat", "iptat", "vc", "0"]]
-    bgr = next(line for line in used if line[0] == "xbgr")
-    bgr[bgr.index("iptat")] = "vc"
+    assert probe == [["viptat", "iptat", "iramp", "0"]]
+    ramp = next(line for line in used if line[0] == "xramp")
+    ramp[ramp.index("iramp")] = "iptat"
     assert used == wanted

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from peltick_measure import MeasureError
+from peltick_measure import MeasureError, signals
 from peltick_measure.model import model_hz, read_counts
 from peltick_measure.ramp import count_error_pct, ramp_terms
 
@@ -46,7 +46,8 @@ def test_terms_of_a_known_ramp():
     assert terms.v_offset == pytest.approx(0.0, abs=1e-9)
     assert terms.c_eff == pytest.approx(CAP, rel=1e-3)
     assert terms.t_comp == pytest.approx(DELAY, abs=0.05e-9)
-    assert terms.t_reset == pytest.approx(RESET, abs=0.05e-9)
+    assert terms.t_switch == pytest.approx(RESET, abs=0.05e-9)
+    assert terms.v_start == pytest.approx(0.0, abs=1e-4)
     assert terms.period == pytest.approx(period, rel=1e-4)
     assert terms.model_period() == pytest.approx(period, rel=1e-3)
 
@@ -58,11 +59,11 @@ def test_ripple_on_ctat_at_the_crossing_is_the_offset():
     assert terms.v_offset == pytest.approx(0.004 - float(np.mean(bump)), abs=2e-4)
 
 
-def test_delay_and_reset_are_not_swapped():
+def test_delay_and_switch_over_are_not_swapped():
     time, vc, vctat, trip, current, _ = oscillator(delay=2e-9, reset=5e-9)
     terms = ramp_terms(time, vc, vctat, trip, current, VDD, 0.0, time[-1])
     assert terms.t_comp == pytest.approx(2e-9, abs=0.05e-9)
-    assert terms.t_reset == pytest.approx(5e-9, abs=0.05e-9)
+    assert terms.t_switch == pytest.approx(5e-9, abs=0.05e-9)
 
 
 def test_half_the_capacitance_is_seen():
@@ -71,17 +72,31 @@ def test_half_the_capacitance_is_seen():
     assert terms.c_eff == pytest.approx(2 * CAP, rel=1e-3)
 
 
-def test_a_residue_after_reset_makes_the_model_slow():
+def test_charge_handed_to_the_next_ramp_is_its_start_voltage():
     time, vc, vctat, trip, current, period = oscillator(residue=0.1)
     terms = ramp_terms(time, vc, vctat, trip, current, VDD, 0.0, time[-1])
     assert terms.period == pytest.approx(period, rel=1e-4)
-    assert terms.model_period() / period - 1 == pytest.approx(0.1 * CAP / CURRENT / period, rel=0.02)
+    assert terms.v_start == pytest.approx(0.1, abs=1e-4)
+    assert terms.t_switch == pytest.approx(RESET, abs=0.05e-9)
+    assert terms.model_period() == pytest.approx(period, rel=1e-3)
 
 
-def test_a_kick_below_ground_belongs_to_the_reset():
+def test_a_dip_at_the_switch_over_is_not_the_start():
+    # VC drops below the level it restarts from, as where the comparator's input meets an empty capacitor
+    time, vc, vctat, trip, current, period = oscillator(residue=0.06)
+    dip = np.zeros_like(vc)
+    for begin in signals.crossings(time, trip, VDD / 2, rising=True):
+        inside = (time > begin + RESET - 0.3e-9) & (time < begin + RESET)
+        dip[inside] = -0.03
+    terms = ramp_terms(time, vc + dip, vctat, trip, current, VDD, 0.0, time[-1])
+    assert terms.v_start == pytest.approx(0.06, abs=2e-3)
+    assert terms.model_period() == pytest.approx(period, rel=1e-3)
+
+
+def test_a_kick_below_ground_is_a_negative_start():
     time, vc, vctat, trip, current, period = oscillator(residue=-0.02)
     terms = ramp_terms(time, vc, vctat, trip, current, VDD, 0.0, time[-1])
-    assert terms.t_reset == pytest.approx(RESET + 0.02 * CAP / CURRENT, abs=0.05e-9)
+    assert terms.v_start == pytest.approx(-0.02, abs=1e-4)
     assert terms.model_period() == pytest.approx(period, rel=1e-3)
 
 
@@ -120,9 +135,10 @@ def test_count_error_in_both_orders():
 
 def test_model_frequency_follows_its_equation():
     parameters = {"I_PTAT_LOW": 1.6e-6, "I_PTAT_HIGH": 3.2e-6, "V_CTAT_LOW": 0.66, "V_CTAT_HIGH": 0.66,
-                  "C_EFF": 0.8e-12, "V_OFFSET": 0.0, "T_COMP": 4e-9, "T_RESET": 3e-9, "T_START": 1e-6}
-    assert 1 / model_hz(parameters, False) == pytest.approx(0.8e-12 * 0.66 / 1.6e-6 + 7e-9)
-    assert 1 / model_hz(parameters, True) == pytest.approx(0.8e-12 * 0.66 / 3.2e-6 + 7e-9)
+                  "C_EFF": 0.8e-12, "V_OFFSET": 0.0, "V_START": 0.06, "T_COMP": 4e-9, "T_SWITCH": 3e-9,
+                  "T_START": 1e-6}
+    assert 1 / model_hz(parameters, False) == pytest.approx(0.8e-12 * 0.60 / 1.6e-6 + 7e-9)
+    assert 1 / model_hz(parameters, True) == pytest.approx(0.8e-12 * 0.60 / 3.2e-6 + 7e-9)
 
 
 def test_counts_are_read_whole_or_not_at_all():
