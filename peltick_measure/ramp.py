@@ -31,9 +31,9 @@ class RampTerms:
 def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
     """Ramp current, CTAT voltage and its offset, effective capacitance, comparator delay, switch-over and start voltage.
 
-    Each period runs from one TRIP rise to the next. Its ramp current is read where VC passes
-    half of V_CTAT, and the slope there is taken between 40% and 60% of V_CTAT, so
-    C_eff = I_PTAT / slope. V_CTAT is the mean over the window, and the offset is how far
+    Each period runs from one TRIP rise to the next. Its ramp current is the mean while VC passes
+    from 40% to 60% of V_CTAT (the trapezoidal rule can leave the current ringing from one time
+    point to the next), and the slope is taken over the same span, so C_eff = I_PTAT / slope. V_CTAT is the mean over the window, and the offset is how far
     above it V_CTAT stands where the ramp crosses it, because the comparator's kickback
     ripples the filtered line. The comparator delay runs from VC crossing V_CTAT to TRIP at
     mid-supply. The ramp restarts where VC last leaves its lowest value by step, less the
@@ -76,7 +76,7 @@ def ramp_terms(time, vc, vctat, trip, current, supply, start, stop, step=1e-3):
             marks.append(float(found[0]))
         slope = 0.2 * v_ctat / (marks[2] - marks[0])
         mid = marks[1]
-        current_mid = signals.value_at(time, current, mid)
+        current_mid = signals._time_mean(time, current, marks[0], marks[2])
         if not current_mid > 0:
             raise MeasureError(f"the ramp current at {mid:g} s is {current_mid:g} A, not positive")
 

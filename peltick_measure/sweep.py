@@ -179,8 +179,8 @@ def deck(runs, includes, timing, probe=None, title="peltick_analog temperature s
     first = runs[0]
     lines = [f"* {title}",
              "* At the default reltol the OSC edges land on whole time steps, which moves f by 0.1%.",
-             "* Trapezoidal steps ring on the IPTAT node and can step over a whole TRIP pulse, so Gear.",
-             ".options reltol=1e-4 method=gear",
+             "* At the default trtol a step can pass over a whole TRIP pulse, with the select flip-flop toggled.",
+             ".options reltol=1e-4 trtol=3",
              *includes, "",
              "* supplies, PWRUP and CHOP",
              f"vana vdd 0 {first.supply:g}",

@@ -100,6 +100,14 @@ def test_a_kick_below_ground_is_a_negative_start():
     assert terms.model_period() == pytest.approx(period, rel=1e-3)
 
 
+def test_current_ringing_between_time_points_is_averaged():
+    time, vc, vctat, trip, current, _ = oscillator()
+    ringing = current * (1 + 0.15 * np.where(np.arange(len(time)) % 2, 1.0, -1.0))
+    terms = ramp_terms(time, vc, vctat, trip, ringing, VDD, 0.0, time[-1])
+    assert terms.i_ptat == pytest.approx(CURRENT, rel=2e-3)
+    assert terms.c_eff == pytest.approx(CAP, rel=3e-3)
+
+
 def test_one_period_needs_two_trips():
     time, vc, vctat, trip, current, period = oscillator()
     with pytest.raises(MeasureError, match="TRIP rises"):

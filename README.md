@@ -2,8 +2,8 @@
 
 peltick is a duty-cycled temperature sensor macro for SKY130. A bandgap core with a 1:8 pair of
 PNPs gives a PTAT current and a CTAT voltage. The current charges a MIM capacitor up to the
-voltage, a comparator resets the capacitor, and so the oscillator runs faster as the die gets
-warmer: about 1.9 MHz at -40 C, 2.7 MHz at 27 C and 4.6 MHz at 125 C (typical, from the
+voltage, where the comparator hands the current to a second, empty capacitor and the first one
+is reset while the second ramps, and so the oscillator runs faster as the die gets warmer: about 1.9 MHz at -40 C, 2.7 MHz at 27 C and 4.6 MHz at 125 C (typical, from the
 typical curve that `make curve` made on the extracted core at 7eb44c5). The control
 logic powers the analog part up for one period of the 32.768 kHz clock, counts oscillator
 edges over the next two periods and powers down again, so the macro draws no analog current
@@ -16,11 +16,14 @@ second-order part because the frequency is not linear in the offset.
                     +----------------------- peltick_analog -------------------------+
                     |                                                                |
  PWRUP, CHOP  ----->|  peltick_bgr                      peltick_comp   peltick_ramp  |
- (kit buffers)      |  core: Q1, 8 x Q2, R1      VCTAT   +--------+ TRIP  delay     |
-                    |  chopped OTA, mirror  ------------>| -      |------>chain --+  |
-                    |                         IPTAT  VC  |        |              |  |
-                    |                       ------------>| +      |   C_T   reset<+  |--> OSC
-                    |                         VGC bias ->|        |   (MIM)         |
+ (kit buffers)      |  core: Q1, 8 x Q2, R1      VCTAT   +--------+ TRIP             |
+                    |  chopped OTA, mirror  ------------>| -      |------> toggle,   |
+                    |                                 VC |        |        phases    |
+                    |                    +-------------->| +      |          |       |--> OSC
+                    |                    |     VGC bias->|        |          v       |
+                    |                    |               +--------+   steer, select, |
+                    |  IPTAT ------------|----------------------->    reset C_T A    |
+                    |                    +------------------------    and C_T B (MIM)|
                     +----------------------------------------------------------------+
                                                                                    |
  CLK, RESETN, START, TESTEN, GATE --> peltick_ctrl (SystemVerilog) <---------------+
@@ -118,16 +121,17 @@ dummies left out of the simulated netlist (`layout/drop_dummies.py`).
 ## The model and the logic
 
 `model/peltick_analog.sv` is a real-number SystemVerilog model with peltick_analog's ports.
-Each oscillator period is C_EFF (V_CTAT + V_OFFSET) / I_PTAT of the present CHOP state plus the
-comparator delay and the reset interval, and OSC starts a fixed time after PWRUP rises. Its
+Each oscillator period is C_EFF (V_CTAT + V_OFFSET - V_START) / I_PTAT of the present CHOP
+state plus the comparator delay and the switch-over, where V_START is the charge that the
+comparator's input hands to the next capacitor, and OSC starts a fixed time after PWRUP rises. Its
 constants come from the model bench (`benches/model.py`), which simulates the three analog
 leaves at the corner with the ramp current probed, and the same bench holds the model's COUNT,
 with the RTL in Icarus, against the transistors' (the model_agreement row). The logic bench
 (`benches/logic.sh`) runs the RTL around a bank of model instances, and `flow/peltick_ctrl.sh`
 takes the RTL through the stock OpenROAD flow on sky130hd and times it at the slow and fast
-corners (`make flow`). The planted faults are a comparator bias slip, a reset switch too narrow
-to empty C_T (caught by the model row), an open PNP emitter in the layout, and a window
-synchroniser one stage short.
+corners (`make flow`). The planted faults are a comparator bias slip, ramp current steering
+drawn as NMOS switches alone (caught by the model row at slow), an open PNP emitter in the
+layout, and a window synchroniser one stage short.
 
 ## Start-up
 
