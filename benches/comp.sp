@@ -26,14 +26,16 @@ meas tran supply find v(VDD) at=$&settle
 let half = supply / 2
 let overdrive = v(xana.vc) - v(xana.vctat)
 
-* Counting starts at a release of the comparator, so that each crossing pairs with the trip that follows it.
+* Counting starts at a release of the comparator. Each trip pairs with the last crossing in the
+* 30 ns before it, because VC can ring across V_CTAT as the capacitors swap.
 meas tran release when v(xana.trip)=$&half fall=1 td=$&settle
 
 * worst of four cycles
 let cycle = 1
 while cycle <= 4
-  meas tran crossing when overdrive=0 rise=$&cycle td=$&release
   meas tran trip when v(xana.trip)=$&half rise=$&cycle td=$&release
+  let window = trip - 30e-9
+  meas tran crossing when overdrive=0 rise=1 td=$&window
   let delay = (trip - crossing) * 1e9
   if cycle = 1
     let worst = delay

@@ -9,6 +9,59 @@ Runs on the "extracted core" simulate peltick_bgr as Magic extracted it from
 peltick_ramp on their schematics. "3f3d865 schematic" is the netlists of that commit with the
 estimated wire loads that the same commit removed.
 
+Two-capacitor ramp (C6, D6)
+---------------------------
+
+The period of the one-shot ramp carried 10 to 11 ns that do not scale with the ramp: 3.3 ns of
+comparator delay and 7 to 9 ns from TRIP until the reset had emptied C_T and the ramp was back
+on its line. With low passives the ramp is short and that time weighs more at the hot end, with
+high passives less, and the trim cannot take out the rotation. The ramp now has two
+capacitors. TRIP toggles a flip-flop, and non-overlapping phases hand the ramp current and the
+comparator's input to the other capacitor, which has been held empty for a whole period. The
+reset leaves the period, and the charge that VC and IPTAT carry to the threshold comes back to
+the next capacitor each period, so the comparator's input charge no longer adds to C_eff.
+
+``make period-terms`` on d17b64c, against the one-shot ramp on 72c30b2 (the table of C1 below):
+
+==========================  ==========  ==========  ==========  ==========
+term                        tt          tt          res, cap    res, cap
+                            72c30b2     d17b64c     low         high
+==========================  ==========  ==========  ==========  ==========
+ln f(125 C)/f(27 C)         0.51069     0.52419     -0.00141    +0.00051
+added time at 27 C          10.30 ns    3.89 ns     3.52 ns     4.15 ns
+==========================  ==========  ==========  ==========  ==========
+
+The passive corners' columns give the difference from tt in ln f(125 C)/f(27 C): -0.00141
+and +0.00051 against -0.00421 and +0.00270 before, or -0.27 and +0.10 C at 1 C per 0.0052.
+What is left of the added time is the comparator delay (3.0 to 3.9 ns) and the switch-over
+(0.4 ns from TRIP to the select edge).
+
+``make crossings`` (tempco, nominal) on d17b64c, with the typical curve of d17b64c:
+
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+crossing                    -40 C  -10 C  10 C   27 C   45 C   70 C   100 C  125 C  worst  settling
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+ff, 1.7 V, res, cap low     -0.20  -0.21  -0.25  -0.28  -0.31  -0.36  -0.44  -0.52  0.52   0.003%
+ff, 1.7 V, res, cap high    -0.24  -0.23  -0.23  -0.21  -0.19  -0.15  -0.10  -0.07  0.24   0.003%
+ff, 1.9 V, res, cap high    +0.13  +0.16  +0.17  +0.20  +0.23  +0.30  +0.36  +0.42  0.42   0.013%
+ss, 1.9 V, res, cap high    +0.17  +0.19  +0.19  +0.21  +0.22  +0.26  +0.29  +0.32  0.32   0.012%
+ss, 1.7 V, res, cap low     -0.37  -0.27  -0.29  -0.32  -0.37  -0.45  -0.57  -0.68  0.68   0.004%
+tt, res, cap low            +0.07  +0.07  +0.03  0.00   -0.03  -0.08  -0.16  -0.23  0.23   0.006%
+tt, res, cap high           -0.03  -0.02  -0.01  0.00   +0.02  +0.05  +0.10  +0.13  0.13   0.002%
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====  ========
+
+Every crossing is within the 1 C aim, against 2.12 C at worst on 6efdd83 (the table of E2
+below). Most of what remains is a constant of about 0.2 C at 1.7 and 1.9 V, which is the
+supply between the trim at 1.8 V and the reading. The nominal errors after trim at CI's corners
+(``signoff sim signoff/peltick.toml tempco --samples 0`` on d17b64c) are 0.014, 0.302, 0.288
+and 0.243 C at tt, slow, fast and fs_cold, against 0.009, 0.499, 0.582 and 0.297 C in the
+sign-off of 6efdd83.
+
+Before the tempco bench, the shape was first judged with a short deck that took f at -40, 27
+and 125 C in one CHOP state and held ln f(T)/f(27 C at 1.8 V) against tt. On the one-shot ramp
+of 528fd19 it read the crossings within 0.05 C of ``make crossings`` (2.17 C at ff, 1.9 V,
+high passives); on the first two-capacitor ramp it read 0.63 C at worst.
+
 Start-up at every corner (E1)
 -----------------------------
 

@@ -24,8 +24,10 @@ def periods(path, vdd):
     rows = []
     for start, end in zip(starts, starts[1:]):
         inside = (time > start) & (time < end)
-        cross = crossings(time[inside], (vc - vctat)[inside], 0.0, rising=True)
         trips = crossings(time[inside], trip[inside], vdd / 2, rising=True)
+        # the last crossing before TRIP, because VC can ring across V_CTAT as the capacitors swap
+        cross = crossings(time[inside], (vc - vctat)[inside], 0.0, rising=True)
+        cross = cross[cross < trips[0]][-1:] if len(trips) else cross[:0]
         if not len(cross) or not len(trips):
             raise MeasureError(f"{path.name}: a period from {start:.4g} s has no crossing or trip")
         ramp = (time >= start) & (time <= cross[0])
