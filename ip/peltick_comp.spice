@@ -1,34 +1,16 @@
 * peltick two-stage comparator
 
-.subckt peltick_comp VDD VSS PWRUP CHOP INP INM VGC OUT
+.subckt peltick_comp VDD VSS PWRUP INP INM VGC OUT
 
 * first stage
 * The pair's n-well sits on VDD and the NMOS load is low-Vt. Both keep the device on INP out of triode while
 * VC starts its ramp at VSS, so the ramp no longer charges a channel whose size changes with process corner.
 * The fixed well also keeps the tail's swing from coupling into VCTAT.
 XMtail tail VGC VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=1 nf=15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 15 copies of VGC, 24 uA at 27 C
-
-* input chopper: CHOP low puts INP on the left device
-* INP always reaches the diode side, so the pair and load offsets change sign with CHOP and cancel in the count.
-XMil1 INP chopb gl VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=2 adds 0.15 ns of delay at slow
-XMil2 INP CHOP gl VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMir1 INM chopb gr VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMir2 INM CHOP gr VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMxl1 INM CHOP gl VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMxl2 INM chopb gl VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMxr1 INP CHOP gr VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMxr2 INP chopb gr VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-XMinl dl gl tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ 2.8 mV pair sigma, L=1 keeps the drain small
-XMinr dr gr tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ matches XMinl
-XMloadl dl mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low Vgs holds the diode drain below the INP device's triode edge
-XMloadr dr mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches XMloadl
-
-* load chopper: diode on the left when CHOP is low, node first on the other drain
-XMdl mirror chopb dl VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low-Vt, so the supply moves the diode's series resistance and the delay less
-XMdr mirror CHOP dr VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMor first chopb dr VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, since their capacitance costs more delay than their resistance
-XMol first CHOP dl VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinp mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ 2.8 mV pair sigma, L=1 keeps the drain small
+XMinm first INM tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ matches XMinp
+XMmirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low Vgs holds node mirror below the INP device's triode edge
+XMload first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches XMmirror
 
 * Clamp on the first-stage output. XMclamp draws its current from the tail, not from VDD, so the clamp costs no
 * supply current. While INP is below INM it holds node first about 0.15 V under the trip point of XMgain.
@@ -44,10 +26,6 @@ XMsource second VGC VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32
 * output inverter
 XMoutp OUT second VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up for the trip edge, L=0.5 for leakage
 XMoutn OUT second VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ weak, raises the threshold
-
-* local CHOP complement
-XMchopp chopb CHOP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMchopn chopb CHOP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down
 XMpdp powerdown PWRUP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L for leakage

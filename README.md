@@ -2,15 +2,17 @@
 
 peltick is a duty-cycled temperature sensor macro for SKY130. A bandgap core with a 1:8 pair of
 PNPs gives a PTAT current and a CTAT voltage. The current charges a MIM capacitor up to the
-voltage, where the comparator hands the current to a second, empty capacitor and the first one
-is reset while the second ramps, and so the oscillator runs faster as the die gets warmer: about 1.9 MHz at -40 C, 2.7 MHz at 27 C and 4.6 MHz at 125 C (typical, from the
-typical curve that `make curve` made on the extracted core at 7eb44c5). The control
-logic powers the analog part up for one period of the 32.768 kHz clock, counts oscillator
-edges over the next two periods and powers down again, so the macro draws no analog current
-between readings. The OTA and both branch sources of the bandgap are chopped: the two count
-periods see opposite signs of their offsets, and the count averages them to first order. What
-is left is the comparator's offset, which is not chopped, the ramp copy's mismatch, and a
-second-order part because the frequency is not linear in the offset.
+voltage. There the comparator's TRIP hands the current and the comparator's input to a second
+capacitor, which has been held empty, and the first one is reset while the second ramps, so the
+reset takes no time out of the period. The oscillator runs faster as the die gets warmer: about
+2.07 MHz at -40 C, 3.02 MHz at 27 C and 5.10 MHz at 125 C (typical, from the typical curve that
+`make curve` made on the extracted core at d17b64c). The control logic powers the analog part
+up for one period of the 32.768 kHz clock, counts oscillator edges over the next two periods
+and powers down again, so the macro draws no analog current between readings. The OTA and both
+branch sources of the bandgap are chopped: the two count periods see opposite signs of their
+offsets, and the count averages them to first order. What is left is the comparator's offset,
+which is not chopped, the mismatch of the ramp copy and of the PNPs, and a second-order part,
+because the frequency is not linear in the offset.
 
 ```
                     +----------------------- peltick_analog -------------------------+

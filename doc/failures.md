@@ -133,3 +133,6 @@ With trtol=3 and the trapezoidal rule, the model bench read the ramp current as 
 
 ## Minimum-length PMOS leaking at 125 C
 The first two-capacitor ramp drew its logic (flip-flop, phase generator) with L = 0.15 um. The powered-down current at fast (ff, 1.9 V, 125 C) rose from 3.1 nA to 752 nA against the specification's 200 nA. A pfet_01v8 of W = 1 um and L = 0.15 um leaks 193 nA there with its gate at the source, and one of L = 0.25 um 0.03 nA; the NMOS at L = 0.15 um leaks 0.2 nA. Fix: every PMOS of the ramp's logic is L = 0.25 um, and the powered-down current at fast is 4.0 nA.
+
+## Chopped comparator kicking the bandgap
+The comparator was chopped like the OTA: transmission gates (low-Vt, W 4 um) swapped VC and V_CTAT between the input devices on CHOP, and two more swapped the mirror's diode and node first, so the pair and load offsets changed sign between the count periods. Comparator delay stayed within 4.4 ns and the model within 0.36%, but each swap of the ramp capacitors now kicked the bandgap: the voltage across R1 dipped by 4.5% at fs_cold and 3.2% at ff, 1.9 V, -40 C for a moment every period, against 0.55% without the chopper. The start-up bench, which wants I_PTAT within 2% of its final value for good, then failed at fs_cold and at both cold fast crossings. The kick comes from VC's fall of about 0.75 V at the swap, which the chopper's switches and their gate lines carry over to V_CTAT. Not taken: the comparator is back to its unchopped form, and its offset stays a mismatch term (review runs, mismatch beyond the chopper).
