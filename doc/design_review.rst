@@ -326,3 +326,68 @@ the specification's ranges.
        mismatch terms are cut.
      - ``make budget`` on 6efdd83 (the sign-off of 6efdd83 and ten samples at the crossing);
        ``make conversions`` samples of draws 5 and 6 at slow; ``make crossings`` on 6efdd83.
+
+Review of the oscillator accuracy
+---------------------------------
+
+With the start-up mended at every corner, the error after trim was read against its causes:
+the shape of f(T) at the crossings of the specification's ranges, one device group's mismatch
+at a time, the reset of C_T at every corner, and the start-up stretch goal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C6
+     - major
+     - The one-shot ramp added 10 to 11 ns to every period that does not scale with the ramp
+       (comparator delay 3.3 ns, then 7 to 9 ns until the reset had emptied C_T and the ramp was
+       back on its line), and the comparator's input drew a charge from VC that grows with
+       temperature at fast. Low passives shorten the ramp and high passives lengthen it, so the
+       curve rotated: 2.12 C after trim at ff, 1.9 V with high passives, and 0.96 to 1.73 C at
+       four more crossings.
+     - Two timing capacitors in turn. TRIP toggles a flip-flop whose non-overlapping phases
+       hand the ramp current and the comparator's input to the other capacitor, which has been
+       held empty for a whole period, so the reset leaves the period. VC and IPTAT come back to
+       the threshold every period, so their charge returns to the next capacitor and the
+       comparator's input charge leaves C_eff. The added time is now 3.5 to 4.3 ns, nearly all
+       comparator delay. The model gains the start voltage and the switch-over in place of the
+       reset interval.
+     - ``make crossings`` on d17b64c: every crossing within 0.68 C (ss, 1.7 V, low passives);
+       ``make period-terms`` on d17b64c; trim_error at the four corners in CI (0.30 C at worst
+       in the run of 8823994).
+   * - C7
+     - minor
+     - The 2 us start-up stretch goal was missed at slow (2.071 us).
+     - Met since the start-up rework of E1 (1.80 us at slow). The two-capacitor ramp does not
+       move it: 1.55, 1.82, 1.39 and 1.15 us at tt, slow, fast and fs_cold. The crossing at ss,
+       1.9 V, -40 C with high passives still takes 2.17 us, outside the lock's corners.
+     - startup_time_stretch at the four corners; the start-up sweep of ``make crossings``.
+   * - C8
+     - major
+     - Chopping leaves the comparator's offset, the ramp copy's mismatch against the branch
+       sources and the PNPs' mismatch in the count. With one device group's mismatch at a time
+       (CI's ten seeds at tt and fast on 528fd19), the ramp copy gives 0.27 to 0.29 C rms after
+       trim, the PNPs 0.21 to 0.23 C, the comparator 0.12 C at -40 C and 0.29 C at 125 C, the
+       branch sources 0.15 to 0.18 C and the rest under 0.12 C each. The 16% rms CHOP split is
+       the OTA's input pair (17.5% of it at 27 C), which the chopper removes from the count.
+     - Not fixed. A comparator chopped like the OTA cut its own term to 0.08 C rms, but with the
+       two-capacitor ramp each swap of the capacitors then kicked I_PTAT by 4.5% at fs_cold and
+       the start-up row failed there, so it was not taken. Rotating the ramp copy among the
+       branch sources, the largest term, changes the drawn core and waits for its layout.
+     - trim_error_mismatch at the four corners (forty samples); the review runs' table of
+       mismatch terms; the failure note on the chopped comparator.
+   * - D6
+     - minor
+     - The one-shot's reset pulse was 0.46 ns at ff, 1.9 V, -40 C against the 1 ns its comment
+       claimed, which a drawn reset line would have shortened further.
+     - Each capacitor is held in reset for the whole period in which the other one ramps: at
+       least 147 ns (fast), and it is let go at 1.0 to 1.5 mV below VSS (the reset switch's own
+       charge). The oscillator bench prints both at every corner it runs.
+     - reset_ns and release_mv of the oscillator bench at the four corners and at three
+       crossings.

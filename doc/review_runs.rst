@@ -57,10 +57,80 @@ supply between the trim at 1.8 V and the reading. The nominal errors after trim 
 and 0.243 C at tt, slow, fast and fs_cold, against 0.009, 0.499, 0.582 and 0.297 C in the
 sign-off of 6efdd83.
 
+The short benches of ``make crossings`` on 8823994 (the circuit of d17b64c with the comparator
+bench's pairing of each trip with the crossing before it): comparator delay 3.77 ns at ss,
+1.7 V, 125 C, 3.10 ns at ff, 1.9 V, -40 C and 3.60 ns there with high passives; start-up 1.48,
+1.39 and 1.45 us; phase margin 70.9, 62.5 and 71.4 degrees.
+
+Each capacitor is held in reset for the whole period in which the other ramps. The oscillator
+bench prints the shorter of the two reset times (phase above mid-supply) and the larger of the
+two levels at which they are let go (``signoff sim signoff/peltick.toml osc`` at the four
+corners and ``make crossings`` at three crossings, on 8823994):
+
+=============================  =========  =========  =========  =========
+point                          reset      release    f          active
+=============================  =========  =========  =========  =========
+tt                             330.6 ns   -1.22 mV   3.020 MHz  36.1 uA
+slow                           619.2 ns   -1.01 mV   1.613 MHz  24.6 uA
+fast                           147.0 ns   -1.48 mV   6.783 MHz  54.2 uA
+fs_cold                        623.3 ns   -1.15 mV   1.603 MHz  24.0 uA
+ss, 1.7 V, 125 C               250.9 ns   -1.00 mV   3.976 MHz  40.7 uA
+ff, 1.9 V, -40 C               362.4 ns   -1.50 mV   2.756 MHz  32.8 uA
+ff, 1.9 V, -40 C, high R, C    626.1 ns   -1.16 mV   1.596 MHz  24.4 uA
+=============================  =========  =========  =========  =========
+
+The release level is below VSS because the reset switch's channel charge leaves through the
+capacitor as it opens; it is a fixed part of the start voltage, which the model holds. The
+one-shot's 0.46 ns pulse at ff, 1.9 V, -40 C of D6 is gone with it.
+
 Before the tempco bench, the shape was first judged with a short deck that took f at -40, 27
 and 125 C in one CHOP state and held ln f(T)/f(27 C at 1.8 V) against tt. On the one-shot ramp
 of 528fd19 it read the crossings within 0.05 C of ``make crossings`` (2.17 C at ff, 1.9 V,
 high passives); on the first two-capacitor ramp it read 0.63 C at worst.
+
+Mismatch beyond the chopper (C8)
+--------------------------------
+
+Each device group's mismatch was run alone on the one-shot circuit of 528fd19, at tt and fast
+with CI's ten seeds, on the tempco bench's trim point, -40 C and 125 C. The kit draws every
+device's mismatch from one random stream, so the groups were kept apart on copies of the kit's
+model files in which each instance's draw is multiplied by a gate of 0 or 1: every number is
+still drawn, and each device keeps its own draw whatever the others do. With every gate at 1
+the runs give CI's sample 1 to the last digit, with every gate at 0 the nominal, and the sum of
+the groups is within about 0.1 C of the whole draw in every sample. Errors are after trim, less
+the nominal error, in C; the split is the CHOP split (chop_offset_pct), rms over the samples:
+
+==================================  ===========  ===========  ===========  ===========  ================
+group                               tt, -40 C    tt, 125 C    fast, -40 C  fast, 125 C  split, tt, 27 C
+                                    rms (worst)  rms (worst)  rms (worst)  rms (worst)
+==================================  ===========  ===========  ===========  ===========  ================
+ramp copy (xmr, xmrc)               0.29 (0.54)  0.27 (0.50)  0.27 (0.51)  0.25 (0.47)  0
+PNPs                                0.21 (0.34)  0.23 (0.37)  0.21 (0.37)  0.23 (0.37)  0
+branch sources (xmba, xmbb)         0.18 (0.37)  0.17 (0.35)  0.18 (0.36)  0.15 (0.32)  1.6%
+comparator mirror and load          0.10 (0.21)  0.21 (0.38)  0.11 (0.18)  0.21 (0.40)  0
+comparator input pair               0.05 (0.09)  0.16 (0.23)  0.05 (0.07)  0.15 (0.22)  0
+comparator, other devices           0.03 (0.08)  0.09 (0.16)  0.03 (0.07)  0.08 (0.14)  0
+OTA input pair                      0.05 (0.10)  0.03 (0.07)  0.03 (0.06)  0.04 (0.08)  17.7%
+OTA load, driver and tail           0.01 (0.03)  0.07 (0.12)  0.02 (0.04)  0.11 (0.23)  3.5%
+branch cascodes                     0.01 (0.02)  0.01 (0.01)  0.01 (0.02)  0.01 (0.02)  0.05%
+R1 segments                         0.01 (0.02)  0.02 (0.03)  0.01 (0.01)  0.02 (0.04)  0
+the rest                            0.03 (0.07)  0.03 (0.06)  0.03 (0.05)  0.09 (0.18)  0
+whole draw                          0.53 (1.09)  0.65 (1.20)  0.79 (1.71)  0.78 (1.70)
+==================================  ===========  ===========  ===========  ===========  ================
+
+The largest single term is the ramp copy, which no chopper reaches, then the PNPs. Taken as
+one block the comparator gives 0.12 C rms at -40 C and 0.29 C at 125 C, where it ties with the
+ramp copy. The CHOP split of 16 to 25% rms is nearly all the OTA's input pair (23% at -40 C,
+12.6% at 125 C), with the OTA's load 3.5 to 4.8% and the branch sources 1.2 to 2.1%; the
+chopper takes the pair's part out of the count, and it adds 0.03 to 0.05 C after trim.
+
+The comparator was then chopped like the OTA, its inputs and its mirror's diode swapped on
+CHOP by low-Vt transmission gates (W 4 um at the inputs), which kept the comparator delay at
+4.36 ns at slow. On the one-shot circuit its own term fell from 0.35 to 0.08 C rms at 125 C,
+and CI's samples went from 1.20 to 0.98 C at tt and from 1.71 to 1.64 C at fast at worst
+(``signoff sim signoff/peltick.toml tempco --samples 10`` at tt and fast). With the
+two-capacitor ramp the swap of the capacitors then kicked I_PTAT by 4.5% at fs_cold (the
+design failures), so the comparator stays unchopped.
 
 Start-up at every corner (E1)
 -----------------------------

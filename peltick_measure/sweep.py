@@ -38,10 +38,10 @@ class Timing:
     """How long each CHOP state runs: a settling time, then enough time for periods whole periods.
 
     Each run starts powered down, so its operating point is a real DC solution, and PWRUP rises
-    at powerup. Start-up is slowest at ff, 1.9 V, high R and C and -40 C. There the OTA slews
-    NGATE on a starved tail for about 3 us, and the first period within 0.02% starts 5.2 us after
-    PWRUP (12 us a state, the tempco deck at crossing ff_1v9_rchigh). The first state is counted
-    from settle_start, 0.7 us later than that.
+    at powerup. Over CI's corners and samples, the crossings and ten samples at ff, 1.9 V with
+    high R and C, every run's pairs of periods stay within 0.02% of their final value from 3.1 us
+    after PWRUP at the latest (tt sample 2 at -10 C), so the first state is counted from
+    settle_start, 0.9 us later than that.
 
     The toggle swaps the OTA and branch-source errors. VG moves by about 2.7 mV, overshoots by
     under 0.1 mV and settles with a time constant of 0.15 to 0.27 us. Two periods counted from
@@ -58,12 +58,10 @@ class Timing:
     differ from that over the first half by at most drift_limit. Settled states read up to 0.03%
     from the simulator's edge timing alone, both in windows of these lengths slid along the same
     long runs and in the CI corners and samples, and longer windows did not lower that floor.
-    Counted from 3.5 us, the start-up read 2.15% at ff_1v9_rchigh and -0.09% at ss_1v9_rchigh,
-    both at -40 C.
     """
 
     powerup: float = 0.1e-6
-    settle_start: float = 6.0e-6
+    settle_start: float = 4.0e-6
     settle_toggle: float = 1.5e-6
     periods: int = 4
     least: int = 2
@@ -179,8 +177,8 @@ def deck(runs, includes, timing, probe=None, title="peltick_analog temperature s
     first = runs[0]
     lines = [f"* {title}",
              "* At the default reltol the OSC edges land on whole time steps, which moves f by 0.1%.",
-             "* At the default trtol a step can pass over a whole TRIP pulse, with the select flip-flop toggled.",
-             ".options reltol=1e-4 trtol=3",
+             "* At trtol 3 or more a step can pass over a whole TRIP pulse, with the select flip-flop toggled.",
+             ".options reltol=1e-4 trtol=2",
              *includes, "",
              "* supplies, PWRUP and CHOP",
              f"vana vdd 0 {first.supply:g}",

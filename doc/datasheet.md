@@ -2,7 +2,8 @@
 
 peltick is a temperature-to-count sensor macro for SKY130. A bandgap core makes a PTAT current and
 a CTAT voltage from one 1:8 pair of PNPs. The current charges a MIM capacitor up to the voltage,
-a comparator resets the capacitor, and so the oscillator runs faster as the die gets warmer. The
+where the comparator hands the current to a second capacitor, held empty until then, and the
+first one is reset while the second ramps. The oscillator runs faster as the die gets warmer. The
 control logic powers the analog part for one reference-clock period of settling, counts
 oscillator edges over the next two periods and powers down again, so no analog branch draws
 current between readings. The bandgap's OTA and branch sources are chopped between the two
@@ -16,7 +17,7 @@ temperature is read through a fixed typical curve.
              |   bandgap core, chopped OTA, mirror          |
    PWRUP --->|      | I_PTAT            | V_CTAT            |
    CHOP  --->|      v                   v                   |
-             |   C_T ramp ------> comparator --> reset one-shot --> OSC
+             |   C_T A, C_T B --> comparator --> toggle, swap ----> OSC
              +----------------------------------------------+      |
                                                                    v
  CLK, RESETN, START, TESTEN, GATE --> peltick_ctrl --> COUNT[11:0], DONE, TESTOUT
@@ -292,17 +293,16 @@ a conversion.
 
 | corner | converting | energy a conversion | one conversion a second, on average | powered down |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 C | 36.2 uA | 7.0 nJ | 3.9 nA | 0.67 nA |
-| slow, 1.7 V, -40 C | 24.7 uA | 4.5 nJ | 2.6 nA | 0.57 nA |
-| fast, 1.9 V, 125 C | 54.3 uA | 11.0 nJ | 5.8 nA | 3.1 nA |
-| fs_cold, 1.9 V, -40 C | 24.0 uA | 4.9 nJ | 2.6 nA | 0.59 nA |
+| tt, 1.8 V, 27 C | 36.1 uA | 6.9 nJ | 3.9 nA | 0.74 nA |
+| slow, 1.7 V, -40 C | 24.6 uA | 4.5 nJ | 2.6 nA | 0.61 nA |
+| fast, 1.9 V, 125 C | 54.2 uA | 11.0 nJ | 5.8 nA | 4.0 nA |
+| fs_cold, 1.9 V, -40 C | 24.0 uA | 4.9 nJ | 2.6 nA | 0.63 nA |
 
 The current rises with temperature because the bandgap's branches are PTAT and the
 comparator's bias follows them. The powered-down current is worst at fast, 125 C and 1.9 V
 (the specification's condition for leakage). The logic's own switching current was not
-simulated, and the figures hold the analog part alone (the osc bench on the extracted core at
-each corner's own temperature, the sign-off of 6efdd83 at tt and fast, and a `signoff sim` of the
-same bench on 6efdd83 at slow and fs_cold, where the sign-off does not run it).
+simulated, and the figures hold the analog part alone (`signoff sim signoff/peltick.toml osc`
+on the extracted core of 8823994 at each corner's own temperature).
 
 ## Frequency over temperature
 
@@ -345,6 +345,11 @@ peltick_comp and peltick_ramp are not drawn yet.
   stands open in the pending list.
 - Only peltick_bgr (core, OTA and mirror) is drawn and extracted. The comparator and the ramp
   are simulated on their schematics with estimated wire loads.
+- The comparator is not chopped, so its offset stays in COUNT, and so do the ramp copy's and
+  the PNPs' mismatch (the largest terms after trim, review runs). A chopped comparator kicked
+  the bandgap at each swap of the ramp capacitors and was not taken.
+- The simulations set ngspice's trtol to 2. At 3 or more the transient can pass over a whole
+  TRIP pulse and toggle the capacitor select with no OSC edge.
 - Magic's extraction adds each MIM capacitor's plate overlap again as wiring capacitance. No
   frequency row depends on an extracted MIM, and the loop's phase margin at tt read 63.8
   degrees with both duplicates taken out against 65.3 with them (the core of 72c30b2). This stands as a tool row in

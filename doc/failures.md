@@ -126,7 +126,7 @@ The first injector-current figure took the current of a copy of the injector thr
 The first `.noise` deck of the reading-noise record stopped with "Too many iterations without convergence" and "ac input not found": its input sources had no AC value, and the operating point of the powered-up core needs gmin stepping, which ran out of iterations. Fix: the sources carry an AC value and the deck sets `itl1=500 itl2=500`. The comparator's trip search steps the VC sweep coarsely (0.5 mV, then 5 uV), because each sweep point takes gmin stepping again.
 
 ## Flip-flop toggled with no TRIP in the simulation
-The first two-capacitor ramp took its toggle from the kit's flip-flop (sky130_fd_sc_hd__dfrbp_1). The oscillator bench at tt, with its 5 ns steps, counted 2.02 MHz in one CHOP state against 3.02 MHz in the other. The accepted time points showed the flip-flop toggled and the capacitors swapped within one step of 0.8 ns, with TRIP never above 0.01 V, so the OSC edge and the comparator delay of that period were lost. At steps that long the latch, the comparator and the select switches settle together like a DC solution, and the latch's nodes move less charge than ngspice's chgtol, so the truncation check at its default trtol of 7 accepted the step. A hand-written transmission-gate flip-flop with junction areas did the same. Gear integration resolved every TRIP pulse of that run, but the tempco bench then lost TRIP pulses in four of the ten fs_cold samples and in one at slow (readings down to -111 C, or an unsettled state). Fix: every deck that runs the oscillator sets trtol=3 (the configurations' spice options and the sweep decks), which resolved all five of those runs again (worst error after trim 1.37 C, every state settled within 0.024%) for about a third more CPU than the old ramp. The flip-flop stayed hand-written.
+The first two-capacitor ramp took its toggle from the kit's flip-flop (sky130_fd_sc_hd__dfrbp_1). The oscillator bench at tt, with its 5 ns steps, counted 2.02 MHz in one CHOP state against 3.02 MHz in the other. The accepted time points showed the flip-flop toggled and the capacitors swapped within one step of 0.8 ns, with TRIP never above 0.01 V, so the OSC edge and the comparator delay of that period were lost. At steps that long the latch, the comparator and the select switches settle together like a DC solution, and the latch's nodes move less charge than ngspice's chgtol, so the truncation check at its default trtol of 7 accepted the step. A hand-written transmission-gate flip-flop with junction areas did the same. Gear integration resolved every TRIP pulse of that run, but the tempco bench then lost TRIP pulses in four of the ten fs_cold samples and in one at slow (readings down to -111 C, or an unsettled state). trtol=3 resolved all five of those runs again (worst error after trim 1.37 C, every state settled within 0.024%), but ten samples at ff, 1.9 V with high R and C then lost TRIP pulses in two (samples 5 and 8 of CI's seeds, at -40 and -10 C). Fix: every deck that runs the oscillator sets trtol=2 (the configurations' spice options and the sweep decks), which resolved both, for about 15% more CPU than trtol=3. chgtol=1e-16 alone did not, and trtol=1 did at 34% more. The flip-flop stayed hand-written.
 
 ## Ramp current read through trapezoidal ringing
 With trtol=3 and the trapezoidal rule, the model bench read the ramp current as 1.763 uA with CHOP low and 1.653 uA with CHOP high at tt, with both frequencies equal to 0.003%. The current into the ramp alternated between 1.36 and 1.81 uA from one time point to the next: the IPTAT node is small and sits between the mirror's cascode and the steering switch, and the trapezoidal rule leaves such a node ringing while the charge it delivers stays right. Fix: the ramp terms take the mean current while VC passes from 40% to 60% of V_CTAT, not one time point, and the model agrees within 0.36% at tt.
