@@ -359,15 +359,17 @@ at a time, the reset of C_T at every corner, and the start-up stretch goal.
        comparator delay. The model gains the start voltage and the switch-over in place of the
        reset interval.
      - ``make crossings`` on d17b64c: every crossing within 0.68 C (ss, 1.7 V, low passives);
-       ``make period-terms`` on d17b64c; trim_error at the four corners in CI (0.30 C at worst
-       in the run of 8823994).
+       ``make period-terms`` on d17b64c; trim_error at the four corners (0.31 C at worst,
+       sign-off, a9e0ae3).
    * - C7
      - minor
      - The 2 us start-up stretch goal was missed at slow (2.071 us).
      - Met since the start-up rework of E1 (1.80 us at slow). The two-capacitor ramp does not
-       move it: 1.55, 1.82, 1.39 and 1.15 us at tt, slow, fast and fs_cold. The crossing at ss,
-       1.9 V, -40 C with high passives still takes 2.17 us, outside the lock's corners.
-     - startup_time_stretch at the four corners; the start-up sweep of ``make crossings``.
+       move it: 1.55, 1.82, 1.10 and 1.15 us at tt, slow, fast and fs_cold (sign-off, a9e0ae3).
+       The crossing at ss, 1.9 V, -40 C with high passives took 2.17 us on 6efdd83, outside the
+       lock's corners; that sweep was not run again on the two-capacitor ramp.
+     - startup_time_stretch at the four corners; the start-up benches of ``make crossings`` on
+       8823994 (1.39 to 1.48 us).
    * - C8
      - major
      - Chopping leaves the comparator's offset, the ramp copy's mismatch against the branch
@@ -380,7 +382,8 @@ at a time, the reset of C_T at every corner, and the start-up stretch goal.
        two-capacitor ramp each swap of the capacitors then kicked I_PTAT by 4.5% at fs_cold and
        the start-up row failed there, so it was not taken. Rotating the ramp copy among the
        branch sources, the largest term, changes the drawn core and waits for its layout.
-     - trim_error_mismatch at the four corners (forty samples); the review runs' table of
+     - trim_error_mismatch at the four corners: forty samples within 1.36 C against 1.71 C
+       before (sign-off, a9e0ae3), which still misses the 1 C aim; the review runs' table of
        mismatch terms; the failure note on the chopped comparator.
    * - D6
      - minor
@@ -389,5 +392,5 @@ at a time, the reset of C_T at every corner, and the start-up stretch goal.
      - Each capacitor is held in reset for the whole period in which the other one ramps: at
        least 147 ns (fast), and it is let go at 1.0 to 1.5 mV below VSS (the reset switch's own
        charge). The oscillator bench prints both at every corner it runs.
-     - reset_ns and release_mv of the oscillator bench at the four corners and at three
-       crossings.
+     - reset_ns and release_mv of the oscillator bench at the four corners (a9e0ae3) and at
+       three crossings (8823994).

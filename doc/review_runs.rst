@@ -65,13 +65,14 @@ bench's pairing of each trip with the crossing before it): comparator delay 3.77
 Each capacitor is held in reset for the whole period in which the other ramps. The oscillator
 bench prints the shorter of the two reset times (phase above mid-supply) and the larger of the
 two levels at which they are let go (``signoff sim signoff/peltick.toml osc`` at the four
-corners and ``make crossings`` at three crossings, on 8823994):
+corners on a9e0ae3, and the oscillator bench of ``make crossings`` at three crossings on
+8823994, whose circuit is the same at trtol=3):
 
 =============================  =========  =========  =========  =========
 point                          reset      release    f          active
 =============================  =========  =========  =========  =========
-tt                             330.6 ns   -1.22 mV   3.020 MHz  36.1 uA
-slow                           619.2 ns   -1.01 mV   1.613 MHz  24.6 uA
+tt                             330.6 ns   -1.23 mV   3.020 MHz  36.1 uA
+slow                           619.2 ns   -1.02 mV   1.613 MHz  24.6 uA
 fast                           147.0 ns   -1.48 mV   6.783 MHz  54.2 uA
 fs_cold                        623.3 ns   -1.15 mV   1.603 MHz  24.0 uA
 ss, 1.7 V, 125 C               250.9 ns   -1.00 mV   3.976 MHz  40.7 uA
@@ -82,6 +83,17 @@ ff, 1.9 V, -40 C, high R, C    626.1 ns   -1.16 mV   1.596 MHz  24.4 uA
 The release level is below VSS because the reset switch's channel charge leaves through the
 capacitor as it opens; it is a fixed part of the start voltage, which the model holds. The
 one-shot's 0.46 ns pulse at ff, 1.9 V, -40 C of D6 is gone with it.
+
+The sign-off of a9e0ae3 (``make test`` on a fresh clone, trtol=2 and the first state counted
+from 4 us) gives errors after trim of 0.017, 0.308, 0.284 and 0.244 C at tt, slow, fast and
+fs_cold, and 0.09 to 1.13, 0.26 to 1.35, 0.37 to 1.35 and 0.34 to 1.36 C over their ten
+samples each, against 1.71 C at worst on 6efdd83. Ten samples at ff, 1.9 V with high passives
+(``make budget`` on a9e0ae3) give 0.24 to 1.43 C, against 0.98 to 3.17 C on 6efdd83. Summed at
+one temperature on one part, the budget of one reading now reaches 4.40 C (fs_cold sample 10
+at -40 C: settled 1.36 C, one count 1.68 C, settling 0.47 C, noise 0.30 C, fixed 0.58 C), and
+4.34 C at the crossing; the sum of the worst terms anywhere is 4.57 C. The reading_budget case
+has left ``signoff/pending``. The settling, noise and fixed terms are the constants of E2 from
+runs on 6efdd83.
 
 Before the tempco bench, the shape was first judged with a short deck that took f at -40, 27
 and 125 C in one CHOP state and held ln f(T)/f(27 C at 1.8 V) against tt. On the one-shot ramp
@@ -406,6 +418,24 @@ V_CTAT by 1 to 5.5 mV just as the ramp arrives), and before the reset interval r
 mid-ramp line it read 2.3% fast (design failures). The planted fault reset_switch (a 2 um reset
 switch) gave 25.6% at tt in a ``signoff sim`` of the bench.
 
+With the two-capacitor ramp the model's ramp starts from V_START, the charge that VC and the
+switches hand to the next capacitor, and the reset interval gives way to the switch-over,
+from TRIP to where VC leaves its lowest value. The current is the mean over the mid-ramp span.
+Figures from the sign-off of a9e0ae3:
+
+=======  ========  ========  =======  =======  ========  =======  =======  =====  ==================
+corner   I_PTAT    V_CTAT    offset   V_START  C_eff     delay    switch   COUNT  transistors' COUNT
+=======  ========  ========  =======  =======  ========  =======  =======  =====  ==================
+tt       1.584 uA  0.6918 V  2.52 mV  61.4 mV  814.3 fF  3.43 ns  1.39 ns  185    184.33 (0.361%)
+slow     1.120 uA  0.8099 V  1.06 mV  64.8 mV  920.1 fF  4.23 ns  1.05 ns  99     98.45 (0.560%)
+fast     2.333 uA  0.5079 V  5.23 mV  54.7 mV  722.7 fF  2.96 ns  1.73 ns  415    413.97 (0.249%)
+fs_cold  1.113 uA  0.8102 V  1.22 mV  61.9 mV  914.6 fF  3.73 ns  0.46 ns  98     97.83 (0.168%)
+=======  ========  ========  =======  =======  ========  =======  =======  =====  ==================
+
+The planted fault on the ramp is now its current steering drawn as NMOS switches alone, which
+bends the top of the ramp at slow: the model reads 3.3% there in a ``signoff sim`` of the bench
+on 24e6d0f, and 0.28% at tt.
+
 The flow script takes peltick_ctrl through the stock OpenROAD flow on sky130hd with the slow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate. In the same CI run its worst setup slack
 was 77.14 ns (slow; 79.15 ns fast), its worst hold slack 0.109 ns (fast; 0.153 ns slow), both
@@ -457,6 +487,16 @@ and the tester's trim at the corner's process.
 
 CPU time
 --------
+
+The two-capacitor ramp costs more to simulate: its flip-flop and phase generator switch every
+period, and trtol=2 shortens the steps around each TRIP. A tempco run at tt took 26 s against
+17.5 s for the one-shot ramp in the same deck on one host, and the whole tempco set of the
+sign-off 119 CPU minutes at trtol=3 (8823994) against 70 on 6efdd83. Counting the first state
+from 4 us instead of 6 us takes back about 15% of it. ``make test`` on a fresh clone of
+a9e0ae3 (the new-user trial, with ``make budget``, ``make records`` and the oscillator bench
+running beside it on the same 8 cores) took 31 min of wall time and 169 CPU minutes (167.8
+user, 1.4 system) and ended ``SIGNOFF PASS`` for both configurations; the README's first
+command took 4 min 4 s before it.
 
 With the fourth corner, ``make signoff`` on 6efdd83 (``signoff run`` on both configurations side
 by side, 8 cores) took 16 min 3 s of wall time and 101 CPU minutes, and ended ``SIGNOFF PASS``
