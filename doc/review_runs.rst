@@ -496,7 +496,10 @@ from 4 us instead of 6 us takes back about 15% of it. ``make test`` on a fresh c
 a9e0ae3 (the new-user trial, with ``make budget``, ``make records`` and the oscillator bench
 running beside it on the same 8 cores) took 31 min of wall time and 169 CPU minutes (167.8
 user, 1.4 system) and ended ``SIGNOFF PASS`` for both configurations; the README's first
-command took 4 min 4 s before it.
+command took 4 min 4 s before it. The CI run of 9c59622 (``bash .ci/run`` on a clean clone,
+empty HOME, 8 cores, nothing else running) took 27 min 53 s of wall time and 153 CPU minutes
+(151.6 user, 1.2 system), ended ``SIGNOFF PASS`` for both configurations with every planted
+fault caught, and gave the sign-off figures of a9e0ae3 to the last printed digit.
 
 With the fourth corner, ``make signoff`` on 6efdd83 (``signoff run`` on both configurations side
 by side, 8 cores) took 16 min 3 s of wall time and 101 CPU minutes, and ended ``SIGNOFF PASS``
