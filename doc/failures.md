@@ -136,3 +136,6 @@ The first two-capacitor ramp drew its logic (flip-flop, phase generator) with L 
 
 ## Chopped comparator kicking the bandgap
 The comparator was chopped like the OTA: transmission gates (low-Vt, W 4 um) swapped VC and V_CTAT between the input devices on CHOP, and two more swapped the mirror's diode and node first, so the pair and load offsets changed sign between the count periods. Comparator delay stayed within 4.4 ns and the model within 0.36%, but each swap of the ramp capacitors now kicked the bandgap: the voltage across R1 dipped by 4.5% at fs_cold and 3.2% at ff, 1.9 V, -40 C for a moment every period, against 0.55% without the chopper. The start-up bench, which wants I_PTAT within 2% of its final value for good, then failed at fs_cold and at both cold fast crossings. The kick comes from VC's fall of about 0.75 V at the swap, which the chopper's switches and their gate lines carry over to V_CTAT. Not taken: the comparator is back to its unchopped form, and its offset stays a mismatch term (review runs, mismatch beyond the chopper).
+
+## Comparator bench paired a trip with a ringing crossing
+With trtol=3 and the two-capacitor ramp, the comparator bench read 1239 ns at slow. VC rings across V_CTAT for a fraction of a nanosecond as the capacitors swap, and the bench counted that as the crossing that the next trip belongs to, so it paired each trip with a crossing a period or two early. Fix: each trip is paired with the last crossing in the 30 ns before it (4.28 ns at slow then), and `review/period_terms.py` takes the last crossing before each trip the same way.
