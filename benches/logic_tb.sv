@@ -19,13 +19,13 @@ module logic_tb;
     localparam int  EXIT_PERIODS = 8;
 
     // Oscillator model constants, the model bench's at tt
-    localparam real C_EFF    = 0.81431e-12;
-    localparam real V_CTAT   = 0.69182;
-    localparam real V_OFFSET = 2.516e-3;
-    localparam real T_COMP   = 3.421e-9;
-    localparam real V_START  = 61.40e-3;
-    localparam real T_SWITCH = 1.385e-9;
-    localparam real T_START  = 0.5754e-6;
+    localparam real C_EFF    = 0.81447e-12;
+    localparam real V_CTAT   = 0.69184;
+    localparam real V_OFFSET = 2.515e-3;
+    localparam real T_COMP   = 3.538e-9;
+    localparam real V_START  = 61.59e-3;
+    localparam real T_SWITCH = 1.376e-9;
+    localparam real T_START  = 0.5800e-6;
     localparam int  RATES    = 5;
     localparam int  PHASES   = 8;
     localparam int  GAPS     = 5;

@@ -3,16 +3,16 @@
 // peltick_ctrl around the real-number model: one conversion, or test-mode GATE windows
 module model_tb;
 
-    parameter real I_PTAT_LOW  = 1.5824e-6;
-    parameter real I_PTAT_HIGH = 1.5850e-6;
-    parameter real V_CTAT_LOW  = 0.69182;
-    parameter real V_CTAT_HIGH = 0.69181;
-    parameter real C_EFF       = 0.81431e-12;
-    parameter real V_OFFSET    = 2.516e-3;
-    parameter real T_COMP      = 3.421e-9;
-    parameter real V_START     = 61.40e-3;
-    parameter real T_SWITCH    = 1.385e-9;
-    parameter real T_START     = 0.5754e-6;
+    parameter real I_PTAT_LOW  = 1.5837e-6;
+    parameter real I_PTAT_HIGH = 1.5846e-6;
+    parameter real V_CTAT_LOW  = 0.69184;
+    parameter real V_CTAT_HIGH = 0.69185;
+    parameter real C_EFF       = 0.81447e-12;
+    parameter real V_OFFSET    = 2.515e-3;
+    parameter real T_COMP      = 3.538e-9;
+    parameter real V_START     = 61.59e-3;
+    parameter real T_SWITCH    = 1.376e-9;
+    parameter real T_START     = 0.5800e-6;
     parameter real VDD         = 1.8;
 
     parameter int  WINDOWS   = 0;          // 0 runs one conversion, more runs test mode

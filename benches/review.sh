@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Review runs kept outside CI: the oscillator at every corner, and 10-sample tempco at tt
-# with the branch swap and without it. Results land in build/review/.
+# with the swap of branch b and the ramp copy and without it. Results land in build/review/.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -8,7 +8,7 @@ out=build/review
 rm -rf "$out"
 mkdir -p "$out"
 
-# a copy with the branch swap held still
+# a copy with the swap held still
 copy=$out/no_branch_swap
 mkdir -p "$copy"
 git ls-files -z | xargs -0 cp --parents -t "$copy"

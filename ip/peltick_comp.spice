@@ -1,6 +1,6 @@
 * peltick two-stage comparator
 
-.subckt peltick_comp VDD VSS PWRUP INP INM VGC OUT
+.subckt peltick_comp VDD VSS PWRUP CHOP INP INM VGC OUT
 
 * first stage
 * The pair's n-well sits on VDD and the NMOS load is low-Vt. Both keep the device on INP out of triode while
@@ -9,11 +9,23 @@
 XMtail tail VGC VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=1 nf=15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 15 copies of VGC, 24 uA at 27 C
 XMinp mirror INP tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ 2.8 mV pair sigma, L=1 keeps the drain small
 XMinm first INM tail VDD sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=4 ad=4.35 as=6.525 pd=30 ps=46.16 $ matches XMinp
-XMmirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low Vgs holds node mirror below the INP device's triode edge
-XMload first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches XMmirror
+XMmirror dm mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low Vgs holds node mirror below the INP device's triode edge
+XMload dl mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches XMmirror
+
+* load chopper: CHOP swaps which load device is the diode, so the load's offset changes sign between the two
+* count periods and cancels in their sum. The switches sit on the drains, away from INP and INM.
+XMs0m dm chopb mirror VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 uA drops under 10 mV
+XMs0l dl chopb first VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+XMs1m dm CHOP first VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+XMs1l dl CHOP mirror VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same
+XMcp chopb CHOP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ local complement, long L for leakage
+XMcn chopb CHOP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
 
 * Clamp on the first-stage output. XMclamp draws its current from the tail, not from VDD, so the clamp costs no
 * supply current. While INP is below INM it holds node first about 0.15 V under the trip point of XMgain.
+* At the trip it still conducts, which holds the first stage's gain near 4 there: the trip point of XMgain then
+* reaches the input divided by 4, about as much offset as the pair gives. A narrower clamp raises that gain but
+* doubles the delay at slow (review runs, mismatch beyond the chopper).
 XMclamp first clamp tail VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=2 ad=0.2175 as=0.435 pd=1.5 ps=4.16 $ small, to keep node first light
 XMclampbias clamp VGC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy of VGC
 XMshift clamp clamp replica VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ sets the wait below the trip point

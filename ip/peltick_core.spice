@@ -1,6 +1,6 @@
-* peltick_core: 1:8 PNP core, chopped branch sources, start-up
+* peltick_core: 1:8 PNP core, branch source and ramp copy swapped on CHOP, start-up
 
-.subckt peltick_core VDD VSS PWRUP PWRUPB CHOP CHOPB VG VCP NGATE VE1 VR VE2 VGC SU
+.subckt peltick_core VDD VSS PWRUP PWRUPB CHOP CHOPB VG VCP NGATE VE1 VR VE2 VGC SU SR SRC
 * 1.7 to 1.9 V, 1.6 uA a branch; at 27 C VE1 0.69 V, VG 0.46 V, sources 0.38 V below VDD
 
 * Q1 alone, Q2 as eight devices so each draws its own mismatch
@@ -25,18 +25,19 @@ xmba sa VG VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=9 ad=1.31 as=1.31 pd=9.58 ps=
 xmbb sb VG VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=9 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * cascodes: low-Vt, so VCP stays above ground at slow, 1.7 V, -40 C
-xmca da VCP sa VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xmcb db VCP sb VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xmca VE1 VCP sa VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xmcb VR VCP svr VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
-* branch swap on CHOP, after the cascodes; low-Vt gates pass 0.5 to 0.9 V
-xsan1 da CHOPB VE1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsap1 da CHOP  VE1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsbn1 db CHOPB VR  VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsbp1 db CHOP  VR  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsan2 da CHOP  VR  VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsap2 da CHOPB VR  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsbn2 db CHOP  VE1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsbp2 db CHOPB VE1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Branch a feeds VE1 at all times. Branch b's source and the ramp copy's (SR, from peltick_mirror) change
+* places on CHOP between the VR cascode and the ramp's cascode (SRC), so the ramp runs on b's current in one
+* count period and on the copy's in the other. The copy's mismatch against the R1 branch then cancels in the
+* count, and what is left is a's mismatch against the mean of b and the copy, divided by ln 8. The swap sits
+* under the cascodes, so the ramp's steps at IPTAT reach VR only through two cascodes. Low-Vt PMOS at the
+* sources' 1.4 V need no NMOS half.
+xsb1 sb  CHOP  svr VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsb2 sb  CHOPB SRC VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsr1 SR  CHOPB svr VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsr2 SR  CHOP  SRC VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * start-up: SU is low while VG stays high against VGC. The sense PMOS sees VGC and the NMOS sees VG.
 * VGC follows NGATE within tens of nanoseconds, so the injector lets go before NGATE overshoots,

@@ -1,11 +1,11 @@
-* peltick_mirror: cascoded ramp copy, cascode bias, comparator bias line
+* peltick_mirror: cascoded ramp copy (swapped with branch b on CHOP in peltick_core), cascode bias, comparator bias line
 
-.subckt peltick_mirror VDD VSS PWRUP NGATE VG VCP IPTAT VGC
+.subckt peltick_mirror VDD VSS PWRUP NGATE VG VCP IPTAT VGC SR SRC
 * 1.7 to 1.9 V, 1.6 uA ramp copy; at 27 C VCP 0.79 V, VGC 0.72 V
 
 * ramp copy: same device and drain voltage as the branch sources
-xmr  sr VG  VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=9 ad=1.31 as=1.31 pd=9.58 ps=9.58
-xmrc IPTAT VCP sr VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xmr  SR VG  VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=9 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xmrc IPTAT VCP SRC VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1 ad=1.31 as=1.31 pd=9.58 ps=9.58
 
 * cascode bias: a narrow low-Vt diode on half the current sets about 0.35 V across the sources
 * The NGATE copies here are low-Vt like the OTA load they copy.

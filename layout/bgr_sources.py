@@ -1,4 +1,4 @@
-"""PMOS side of peltick_bgr: VG source array, cascodes, branch swap, bias, start-up and local inverters."""
+"""PMOS side of peltick_bgr: VG source array, cascodes, swap of branch b and the ramp copy, bias, start-up and local inverters."""
 
 from draw import Canvas, mos, ring, tap_strip
 
@@ -29,8 +29,8 @@ BUSES = {1: {"tail": 1.0, "sb": 2.0, "sa": 6.4},
          2: {"vg": 1.0, "sr": 4.0},
          3: {"sb": 3.2, "sa": 7.6, "tail": 8.6}}
 
-# channel between the PMOS and NMOS rings; su, sh and sub share slots with da, db and CHOP
-TRACKS = {"da": 5.3, "su": 5.3, "db": 5.9, "sh": 5.9, "ve1": 6.5, "vr": 7.1, "CHOP": 7.7, "sub": 7.7,
+# channel between the PMOS and NMOS rings; su, sh and sub share slots with svr, src and CHOP
+TRACKS = {"svr": 5.3, "su": 5.3, "src": 5.9, "sh": 5.9, "ve1": 6.5, "vr": 7.1, "CHOP": 7.7, "sub": 7.7,
           "chopb": 8.3, "PWRUP": 8.9, "pwrupb": 9.5, "vg": 10.1, "vcp": 10.7, "VGC": 11.3,
           "NGATE": 11.9, "tail": 12.5}
 
@@ -184,14 +184,13 @@ def draw(canvas, x0, y0):
           column[3] + BUSES[3]["sa"] + WIRE / 2, sa_y + TRACK / 2)
     c.box("met1", column[1] + BUSES[1]["sb"] - WIRE / 2, sb_y - TRACK / 2,
           column[3] + BUSES[3]["sb"] + WIRE / 2, sb_y + TRACK / 2)
-    for k, net, cascode in ((1, "sa", "xmca"), (3, "sb", "xmcb"), (2, "sr", "xmrc")):
-        x = column[k] + BUSES[k][net]
-        landing = centre_y(cascodes[cascode].upper_bar)
-        vline(c, x, bus_top, landing)
-        via12(c, x, landing)
-        if net != "sr":
-            via12(c, x, sa_y if net == "sa" else sb_y)
-    for k, net in ((1, "sb"), (3, "sa")):
+    # sa lands on xmca; sb and sr pass the cascodes to the swap below them
+    x = column[1] + BUSES[1]["sa"]
+    landing = centre_y(cascodes["xmca"].upper_bar)
+    vline(c, x, bus_top, landing)
+    via12(c, x, landing)
+    via12(c, x, sa_y)
+    for k, net in ((1, "sb"), (3, "sb"), (3, "sa")):
         x = column[k] + BUSES[k][net]
         vline(c, x, bus_top, sa_y if net == "sa" else sb_y)
         via12(c, x, sa_y if net == "sa" else sb_y)
@@ -204,12 +203,14 @@ def draw(canvas, x0, y0):
     # cascode outputs and bias
     channel.drop("vcp", vcp_x, centre_y(gate), start_via=True, end=PAD_Y)
     pad("vcp", vcp_x, PAD_Y)
-    da_x = cascodes["xmca"].strips[1]
-    db_x = cascodes["xmcb"].strips[1]
-    channel.drop("da", da_x, middle(cascodes["xmca"]))
-    channel.drop("db", db_x, middle(cascodes["xmcb"]))
+    # xmca drains into VE1 and xmcb into VR; the sources of xmcb (svr) and xmrc (src) drop to the swap
+    channel.drop("ve1", cascodes["xmca"].strips[1], middle(cascodes["xmca"]))
+    channel.drop("vr", cascodes["xmcb"].strips[1], middle(cascodes["xmcb"]))
+    # (x clear of each cascode's drain bar and of the swap's drain bars below)
+    channel.drop("svr", 35.4, centre_y(cascodes["xmcb"].upper_bar), start_via=True)
+    channel.drop("src", 28.5, centre_y(cascodes["xmrc"].upper_bar), start_via=True)
     # IPTAT swings with the ramp every period. It climbs on met4 over the ramp copy's own column and
-    # leaves above the part, clear of the da, db, sa and sb wiring, which it kicked by 1 mV a reset.
+    # leaves above the part, clear of the branch and swap wiring, which it kicked by 1 mV a reset.
     iptat_x, iptat_y = cascodes["xmrc"].strips[1], middle(cascodes["xmrc"])
     exit_y = n_top + 1.5
     c.stack(iptat_x - 0.3, iptat_y - 0.3, iptat_x + 0.3, iptat_y + 0.3, "met2", "met4")
@@ -233,28 +234,33 @@ def draw(canvas, x0, y0):
     channel.drop("VGC", 7.35, gate_reach(c, vgc_diode, 7.35))
     channel.drop("VGC", vgc_diode.strips[1], middle(vgc_diode))
 
-    # branch swap, placed symmetric about the array centre
+    # swap of branch b's source (sb) and the ramp copy's (sr) between the VR cascode (svr) and the
+    # ramp's (src), placed symmetric about the array centre
     #
-    #   PMOS   xsap1 xsap2  |  xsbp2 xsbp1
-    #   NMOS   xsan1 xsan2  |  xsbn2 xsbn1
+    #   sb:  svr (CHOP)  src (chopb)   |   sr:  svr (chopb)  src (CHOP)
     #
-    # Each NMOS takes its gate on the right, where the PMOS beside it drops the same gate net.
+    # Each pair shares its source on a met1 bar, which a met2 line from the array reaches past the cascodes
+    # (sb in the gap between xmca and xmrc at x = 21, sr down its own bus over xmrc).
     swap_a = centre - 7.5
     swap_b = 2 * centre - (swap_a + 1.8) - 0.95
-    swaps = [(swap_a, "da", "CHOP", "ve1", "chopb"), (swap_a + 1.8, "da", "chopb", "vr", "CHOP"),
-             (swap_b, "db", "chopb", "ve1", "CHOP"), (swap_b + 1.8, "db", "CHOP", "vr", "chopb")]
+    swaps = [(swap_a, "svr", "CHOP"), (swap_a + 1.8, "src", "chopb"),
+             (swap_b, "svr", "chopb"), (swap_b + 1.8, "src", "CHOP")]
     c.box("met1", inner_left, rail[0], swap_a - 0.2, rail[1])
     c.box("met1", swap_b + 1.8 + 0.55, rail[0], inner_right, rail[1])
     nmos_top = p_top - RING - 0.3 - 0.75
-    for x, drain, p_gate, source, n_gate in swaps:
+    switches = []
+    for x, drain, p_gate in swaps:
         p = pmos(x, 0.84, 0.35, lvt=True)
         channel.drop(p_gate, x - 0.45, gate_reach(c, p, x - 0.45))
-        channel.drop(source, p.strips[0], centre_y(p.upper_bar), start_via=True)
         channel.drop(drain, p.strips[1], middle(p))
-        n = mos(c, x, nmos_top - 0.84, 0.84, 0.15, 1, "n", lvt=True)
-        channel.drop(n_gate, x + 1.35, gate_reach(c, n, x + 1.35))
-        channel.drop(source, n.strips[0], centre_y(n.upper_bar), start_via=True)
-        channel.drop(drain, p.strips[1], middle(n))
+        switches.append(p)
+    for (first, second), x in (((0, 1), 21.0), ((2, 3), column[2] + BUSES[2]["sr"])):
+        bar = switches[first].upper_bar
+        c.box("met1", min(x - WIRE / 2, bar[0]), bar[1], switches[second].upper_bar[2], bar[3])
+        top = sb_y if first == 0 else bus_top
+        vline(c, x, top, centre_y(bar))
+        via12(c, x, centre_y(bar))
+    via12(c, 21.0, sb_y)
 
     # power-down pull-ups
     for x, drain in ((37.2, "VGC"), (39.2, "vg"), (42.6, "vcp")):

@@ -6,18 +6,18 @@
 // bench (benches/model.py) at one corner, and the defaults are its figures at tt.
 module peltick_analog #(
     // bandgap, one value a CHOP state
-    parameter real I_PTAT_LOW  = 1.5824e-6,  // A, into VC at mid-ramp
-    parameter real I_PTAT_HIGH = 1.5850e-6,
-    parameter real V_CTAT_LOW  = 0.69182,    // V, comparator input
-    parameter real V_CTAT_HIGH = 0.69181,
+    parameter real I_PTAT_LOW  = 1.5837e-6,  // A, into VC at mid-ramp
+    parameter real I_PTAT_HIGH = 1.5846e-6,
+    parameter real V_CTAT_LOW  = 0.69184,    // V, comparator input
+    parameter real V_CTAT_HIGH = 0.69185,
 
     // ramp and comparator
-    parameter real C_EFF    = 0.81431e-12,   // F, I_PTAT over the ramp slope at mid-ramp
-    parameter real V_OFFSET = 2.516e-3,      // V, V_CTAT's kickback ripple where the ramp meets it
-    parameter real T_COMP   = 3.421e-9,      // s, VC crossing V_CTAT to TRIP at mid-supply
-    parameter real V_START  = 61.40e-3,      // V, where the next capacitor's ramp starts
-    parameter real T_SWITCH = 1.385e-9,      // s, TRIP to the next capacitor's ramp
-    parameter real T_START  = 0.5754e-6,     // s, PWRUP to the first ramp
+    parameter real C_EFF    = 0.81447e-12,   // F, I_PTAT over the ramp slope at mid-ramp
+    parameter real V_OFFSET = 2.515e-3,      // V, V_CTAT's kickback ripple where the ramp meets it
+    parameter real T_COMP   = 3.538e-9,      // s, VC crossing V_CTAT to TRIP at mid-supply
+    parameter real V_START  = 61.59e-3,      // V, where the next capacitor's ramp starts
+    parameter real T_SWITCH = 1.376e-9,      // s, TRIP to the next capacitor's ramp
+    parameter real T_START  = 0.5800e-6,     // s, PWRUP to the first ramp
 
     // supply range the constants hold for
     parameter real VDD_MIN = 1.7,

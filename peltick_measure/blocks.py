@@ -12,7 +12,7 @@ from .wrdata import read_wrdata
 # peltick_analog as in ip/peltick_analog.spice, with a 0 V source in the IPTAT line
 CIRCUIT = ("xbgr vdd 0 pwrup chop ngate ngate vctat iptat vgc peltick_bgr",
            "viptat iptat iramp 0",
-           "xcomp vdd 0 pwrup vc vctat vgc trip peltick_comp",
+           "xcomp vdd 0 pwrup chop vc vctat vgc trip peltick_comp",
            "xramp vdd 0 pwrup iramp vc trip osc peltick_ramp")
 VECTORS = ("v(osc)", "v(chop)", "v(pwrup)", "v(vc)", "v(vctat)", "v(trip)", "i(viptat)")
 NAMES = ["osc", "chop", "pwrup", "vc", "vctat", "trip", "i(viptat)"]

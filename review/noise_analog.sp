@@ -10,7 +10,7 @@ xbc chin 0 0 vdl vdl chop sky130_fd_sc_hd__buf_2
 
 * bandgap with its real loads; IPTAT and VC are held mid-ramp so the oscillator rests
 xbgr  vdd 0 pwrup chop ngate ngate vctat iptat vgc peltick_bgr
-xcomp vdd 0 pwrup vc vctat vgc trip peltick_comp
+xcomp vdd 0 pwrup chop vc vctat vgc trip peltick_comp
 xramp vdd 0 pwrup iptat vc trip osc peltick_ramp
 vvc iptat 0 dc 0.35 ac 1
 vhold vc 0 dc 0.35

@@ -5,7 +5,7 @@
 .subckt analog_probe VDD VSS PWRUP CHOP OSC
 xbgr  VDD VSS PWRUP CHOP ngate ngate vctat iptat vgc peltick_bgr
 vammeter iptat iramp 0
-xcomp VDD VSS PWRUP vc vctat vgc trip peltick_comp
+xcomp VDD VSS PWRUP CHOP vc vctat vgc trip peltick_comp
 xramp VDD VSS PWRUP iramp vc trip OSC peltick_ramp
 .ends
 
