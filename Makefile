@@ -8,7 +8,7 @@ VVP := build/rtl/peltick_ctrl.vvp
 GDS := build/gds/peltick_bgr.gds
 SIM := build/sim/peltick_bgr.spice
 
-.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings period-terms startup-samples budget records conversions noise plots flow clean
+.PHONY: all deps rtl layout layout-plot test pytest logic signoff conversion curve review crossings comp-offset bgr-mismatch period-terms startup-samples budget records conversions noise plots flow clean
 
 all: rtl layout
 
@@ -87,15 +87,25 @@ startup-samples: rtl layout
 
 # One reading's error budget summed at each temperature, over a sign-off run and ten samples at the
 # worst crossing, outside CI. The constants are the worst settling of a conversion (make conversions,
-# scaled to the CHOP split of the sign-off's samples), the worst noise sigma (make noise), and the
+# scaled to the 52% CHOP split of the sign-off's samples of efda2e9), the worst noise sigma (make noise), and the
 # tester's trim, CLK and insertion terms, from the datasheet's error budget.
-SETTLING_COUNTS ?= 0.28
+SETTLING_COUNTS ?= 0.31
 NOISE_COUNTS ?= 0.060
 FIXED_C ?= 0.58
 budget: rtl layout
 	$(SIGNOFF) sim review/crossings.toml tempco --corner ff_1v9_rchigh --samples 10 -j 8 --out build/budget_crossing > /dev/null
 	$(PYTHON) review/budget.py $(SIGNOFF_RUN) build/budget_crossing --settling-counts $(SETTLING_COUNTS) \
 		--noise-counts $(NOISE_COUNTS) --fixed-c $(FIXED_C)
+
+# mismatch beyond the chopper, outside CI: the comparator's DC offset in 100 samples, and the bandgap's
+# part of the error after trim (schematic core) in 100 samples
+comp-offset: rtl
+	$(SIGNOFF) sim review/crossings.toml comp_offset --corner tt_nominal --samples 100 --seed 21 -j 8 --out build/comp_offset
+
+bgr-mismatch: rtl
+	$(SIGNOFF) sim review/crossings.toml bgr_mismatch --corner tt_nominal --schematic --samples 0 --out build/bgr_mismatch_nominal
+	$(SIGNOFF) sim review/crossings.toml bgr_mismatch --corner tt_nominal --schematic --samples 100 --seed 41 -j 8 --out build/bgr_mismatch
+	$(PYTHON) review/bgr_mismatch.py build/bgr_mismatch/spec/bgr_mismatch build/bgr_mismatch_nominal/spec/bgr_mismatch | tail -3
 
 # the oscillator period split into its terms, typical against crossed passives, outside CI
 period-terms: rtl layout

@@ -29,7 +29,7 @@ total=0
 for run in "${runs[@]}"; do
     read -r name seed skew shift <<< "$run"
 
-    if ! iverilog -g2012 -o "$work/$name.vvp" \
+    if ! iverilog -g2012 -I "$root/model" -o "$work/$name.vvp" \
             -P logic_tb.SEED="$seed" -P logic_tb.CHOP_SKEW="$skew" -P logic_tb.PHASE_SHIFT="$shift" \
             "$root/rtl/peltick_ctrl.sv" "$root/model/peltick_analog.sv" "$root/benches/logic_tb.sv" \
             2> "$work/$name.iverilog.log"; then

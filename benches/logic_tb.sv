@@ -1,4 +1,5 @@
 `timescale 1ns/1ps
+`include "peltick_tt.svh"
 
 // Self-checking testbench of peltick_ctrl
 module logic_tb;
@@ -18,14 +19,14 @@ module logic_tb;
     localparam int  HOLD_PERIODS = 3;
     localparam int  EXIT_PERIODS = 8;
 
-    // Oscillator model constants, the model bench's at tt
-    localparam real C_EFF    = 0.81447e-12;
-    localparam real V_CTAT   = 0.69184;
-    localparam real V_OFFSET = 2.515e-3;
-    localparam real T_COMP   = 3.538e-9;
-    localparam real V_START  = 61.59e-3;
-    localparam real T_SWITCH = 1.376e-9;
-    localparam real T_START  = 0.5800e-6;
+    // Oscillator model constants, the model bench's at tt (model/peltick_tt.svh)
+    localparam real C_EFF    = `PELTICK_TT_C_EFF;
+    localparam real V_CTAT   = `PELTICK_TT_V_CTAT_LOW;
+    localparam real V_OFFSET = `PELTICK_TT_V_OFFSET;
+    localparam real T_COMP   = `PELTICK_TT_T_COMP;
+    localparam real V_START  = `PELTICK_TT_V_START;
+    localparam real T_SWITCH = `PELTICK_TT_T_SWITCH;
+    localparam real T_START  = `PELTICK_TT_T_START;
     localparam int  RATES    = 5;
     localparam int  PHASES   = 8;
     localparam int  GAPS     = 5;

@@ -1,18 +1,19 @@
 `timescale 1ns/1fs
+`include "peltick_tt.svh"
 
 // peltick_ctrl around the real-number model: one conversion, or test-mode GATE windows
 module model_tb;
 
-    parameter real I_PTAT_LOW  = 1.5837e-6;
-    parameter real I_PTAT_HIGH = 1.5846e-6;
-    parameter real V_CTAT_LOW  = 0.69184;
-    parameter real V_CTAT_HIGH = 0.69185;
-    parameter real C_EFF       = 0.81447e-12;
-    parameter real V_OFFSET    = 2.515e-3;
-    parameter real T_COMP      = 3.538e-9;
-    parameter real V_START     = 61.59e-3;
-    parameter real T_SWITCH    = 1.376e-9;
-    parameter real T_START     = 0.5800e-6;
+    parameter real I_PTAT_LOW  = `PELTICK_TT_I_PTAT_LOW;
+    parameter real I_PTAT_HIGH = `PELTICK_TT_I_PTAT_HIGH;
+    parameter real V_CTAT_LOW  = `PELTICK_TT_V_CTAT_LOW;
+    parameter real V_CTAT_HIGH = `PELTICK_TT_V_CTAT_HIGH;
+    parameter real C_EFF       = `PELTICK_TT_C_EFF;
+    parameter real V_OFFSET    = `PELTICK_TT_V_OFFSET;
+    parameter real T_COMP      = `PELTICK_TT_T_COMP;
+    parameter real V_START     = `PELTICK_TT_V_START;
+    parameter real T_SWITCH    = `PELTICK_TT_T_SWITCH;
+    parameter real T_START     = `PELTICK_TT_T_START;
     parameter real VDD         = 1.8;
 
     parameter int  WINDOWS   = 0;          // 0 runs one conversion, more runs test mode

@@ -364,12 +364,12 @@ at a time, the reset of C_T at every corner, and the start-up stretch goal.
    * - C7
      - minor
      - The 2 us start-up stretch goal was missed at slow (2.071 us).
-     - Met since the start-up rework of E1 (1.80 us at slow). The two-capacitor ramp does not
-       move it: 1.55, 1.82, 1.10 and 1.15 us at tt, slow, fast and fs_cold (sign-off, a9e0ae3).
-       The crossing at ss, 1.9 V, -40 C with high passives took 2.17 us on 6efdd83, outside the
-       lock's corners; that sweep was not run again on the two-capacitor ramp.
-     - startup_time_stretch at the four corners; the start-up benches of ``make crossings`` on
-       8823994 (1.39 to 1.48 us).
+     - Met since the start-up rework of E1 (1.80 us at slow). The two-capacitor ramp and the
+       swap of branch b and the ramp copy do not move it: 1.55, 1.82, 1.05 and 1.17 us at tt,
+       slow, fast and fs_cold (sign-off, efda2e9). The crossing at ss, 1.9 V, -40 C with high
+       passives takes 2.19 us (2.17 us on 6efdd83), outside the lock's corners.
+     - startup_time_stretch at the four corners; the start-up benches and the 40-point start-up
+       sweep of ``make crossings`` on efda2e9 (1.39 to 1.51 us at its three crossings).
    * - C8
      - major
      - Chopping leaves the comparator's offset, the ramp copy's mismatch against the branch
@@ -378,13 +378,23 @@ at a time, the reset of C_T at every corner, and the start-up stretch goal.
        trim, the PNPs 0.21 to 0.23 C, the comparator 0.12 C at -40 C and 0.29 C at 125 C, the
        branch sources 0.15 to 0.18 C and the rest under 0.12 C each. The 16% rms CHOP split is
        the OTA's input pair (17.5% of it at 27 C), which the chopper removes from the count.
-     - Not fixed. A comparator chopped like the OTA cut its own term to 0.08 C rms, but with the
-       two-capacitor ramp each swap of the capacitors then kicked I_PTAT by 4.5% at fs_cold and
-       the start-up row failed there, so it was not taken. Rotating the ramp copy among the
-       branch sources, the largest term, changes the drawn core and waits for its layout.
-     - trim_error_mismatch at the four corners: forty samples within 1.36 C against 1.71 C
-       before (sign-off, a9e0ae3), which still misses the 1 C aim; the review runs' table of
-       mismatch terms; the failure note on the chopped comparator.
+     - Fixed in the third of three attempts. First, a comparator chopped like the OTA cut its
+       own term to 0.08 C rms, but each swap of the ramp capacitors then kicked I_PTAT by 4.5% at
+       fs_cold and the start-up row failed, so it was not taken. Second, the comparator's NMOS
+       mirror swaps its diode on CHOP (switches on the load's drains only): the offset fell from
+       4.63 to 3.92 mV sigma, with 0.1 ns more delay; the pair and the second stage, which the
+       clamped first stage's gain of about 4 passes on, are what is left, and larger devices
+       there cost up to 1.4 ns of delay at slow. With it alone CI's samples reached 1.18 C.
+       Third, branch b's source and the ramp copy change places on CHOP under the cascodes of
+       the drawn core, so the ramp runs on each in turn and the copy's mismatch leaves the
+       count; branch a's mismatch against their mean is left, divided by ln 8. The bandgap's
+       part fell from 0.44 to 0.31 C rms in 100 samples. Swapped after the cascodes instead, the
+       same idea kicked VR at every capacitor swap and failed start-up.
+     - trim_error_mismatch at the four corners: forty samples within 0.99 C (sign-off,
+       efda2e9), against 1.36 C on a9e0ae3; ``make comp-offset`` and ``make bgr-mismatch`` on
+       efda2e9; ``make crossings`` on efda2e9 (every crossing within 0.64 C); the review runs'
+       sections on the three attempts; the failure notes on the chopped comparator and on the
+       swap after the cascodes.
    * - D6
      - minor
      - The one-shot's reset pulse was 0.46 ns at ff, 1.9 V, -40 C against the 1 ns its comment

@@ -142,7 +142,131 @@ CHOP by low-Vt transmission gates (W 4 um at the inputs), which kept the compara
 and CI's samples went from 1.20 to 0.98 C at tt and from 1.71 to 1.64 C at fast at worst
 (``signoff sim signoff/peltick.toml tempco --samples 10`` at tt and fast). With the
 two-capacitor ramp the swap of the capacitors then kicked I_PTAT by 4.5% at fs_cold (the
-design failures), so the comparator stays unchopped.
+design failures), so the comparator's inputs stay unchopped; the second attempt below chops its
+load alone.
+
+Comparator load chopped (C8, second attempt)
+--------------------------------------------
+
+``make comp-offset`` runs peltick_comp alone at DC (``review/comp_offset.sp``: V_CTAT's 0.69 V on
+INM, INP swept through it, one VGC diode on 1.6 uA) in 100 samples (seed 21) at tt, 27 C. The
+unchopped comparator of d488671 in the same deck, without CHOP, gave 4.63 mV sigma of offset. With
+its NMOS mirror's diode swapped on CHOP (four low-Vt switches on the load's drains, none on INP or
+INM) the two states read 4.57 and 5.00 mV sigma and their mean 3.92 mV (efda2e9). The load's part,
+half the difference of the states, is about 2.8 mV sigma.
+
+What is left is the pair (about 3.1 mV, from a run with the pair made 100 times larger) and the
+second stage. At the trip the clamp still conducts, and the first stage's gain from INP to node
+first is only 4.3 at tt, 4.1 at slow and 5.0 at fast (DC, nominal), so the threshold of XMgain and
+the clamp's levels reach the input divided by about 4 (about 3 mV sigma). Sizes that cut these
+terms cost comparator delay, whose limit is 5 ns. Thirty samples (seed 11) and the comparator bench
+at slow, each with the load chopped:
+
+===========================================  ============  ===========  ==============
+variant                                      offset sigma  gain at the  delay at slow
+                                             (mV, mean)    trip, slow   (ns)
+===========================================  ============  ===========  ==============
+as taken                                     4.64          4.1          4.36
+XMgain W 4, L 1 and its replica W 2, L 1     4.03          4.6          5.40
+XMgain W 3, L 0.75 and its replica to match  4.15          4.6          5.01
+input pair W 60 (was 30)                     3.77          4.6          4.86
+both of the two above                        3.16          5.1          5.75
+clamp's shift device W 9 (was 2.25)          3.16                       8.67
+the same and the pair at L 2                 2.34                       9.61
+===========================================  ============  ===========  ==============
+
+The thirty-sample sigmas carry about 13% of sampling error, and the kit draws every device's
+mismatch from one stream, so a netlist with other devices draws other numbers for the same seed.
+Only the chopped load was taken: delay 3.56, 4.36, 3.08 and 3.91 ns at tt, slow, fast and fs_cold
+(3.45, 4.28, 2.97 and 3.77 before; CHOP high gives 4.36 ns at slow too), and start-up at fs_cold
+unchanged at 1.15 us. On the core of d488671, ``signoff sim signoff/peltick.toml tempco`` with CI's
+seeds gave forty samples within 1.18 C (rms 0.64 C), four of them above 1 C:
+
+=========  =========  ============  =========
+corner     nominal    samples       rms
+=========  =========  ============  =========
+tt         0.024      0.15 to 0.91  0.50
+slow       0.289      0.34 to 1.07  0.68
+fast       0.292      0.30 to 1.17  0.64
+fs_cold    0.233      0.29 to 1.18  0.73
+=========  =========  ============  =========
+
+Ramp copy and branch b swapped (C8, third attempt)
+--------------------------------------------------
+
+The ramp copy was the largest term. It cannot join the OTA's two-state swap of VE1 and VR, but it can
+change places with the branch source that feeds VR: the ramp then runs on branch b's current in
+one count period and on the copy's in the other, and branch a feeds VE1 at all times. To first
+order a source's error e enters the ramp current as e(ramp) - e(VR) + (e(VE1) - e(VR)) / ln 8, so
+the count keeps (e(a) - (e(b) + e(copy)) / 2) / ln 8 of it, against e(copy) - (e(a) + e(b)) / 2
+with the old branch swap. ``make bgr-mismatch`` runs peltick_bgr alone on its schematic
+(``review/bgr_mismatch.sp``: I_PTAT into 0.35 V over V_CTAT, both CHOP states, at -40, 27 and
+125 C) in 100 samples (seed 41); ``review/bgr_mismatch.py`` trims the ratio at 27 C and turns what is
+left into C with the typical curve's slope. This is the bandgap's and the ramp copy's part of the
+error after trim, without the comparator and the ramp. The same deck on each core:
+
+==================================================  =========  ==========
+core                                                rms (C)    worst (C)
+==================================================  =========  ==========
+d488671: branch sources swapped after the cascodes  0.439      1.56
+copy and branch b swapped after the cascodes        0.312      0.75
+swapped under the cascodes (W 1, L 0.5 PMOS)        0.303      0.90
+swapped under the cascodes, efda2e9                 0.306      0.71
+==================================================  =========  ==========
+
+The first form used the old swap's place after the cascodes and failed start-up (the design
+failures: the off switch between IPTAT and VR's cascode carried IPTAT's step at each capacitor
+swap onto VR). Under the cascodes the four switches are low-Vt PMOS in the drawn swap's place
+(``layout/bgr_sources.py``; DRC, LVS and extraction clean); the voltage across R1 stays within
+-0.8 to +0.7% after start-up at fs_cold and slow, start-up takes 1.17 us at fs_cold and 1.82 us at
+slow, and the loop's phase margin is 66.6, 70.1, 68.4 and 73.0 degrees at tt, slow, fast and
+fs_cold (signoff sim on efda2e9). With the chopped comparator load as well, CI's forty samples
+(``signoff sim signoff/peltick.toml tempco`` on efda2e9's circuit, before its typical curve was
+remade) all fell within 1 C:
+
+=========  =========  ============  =========
+corner     nominal    samples       rms
+=========  =========  ============  =========
+tt         0.020      0.04 to 0.82  0.43
+slow       0.284      0.27 to 1.00  0.57
+fast       0.279      0.27 to 0.98  0.57
+fs_cold    0.233      0.23 to 0.86  0.54
+=========  =========  ============  =========
+
+The sign-off of efda2e9 (README, results) gives the same rows with the remade curve: nominal
+0.017, 0.290, 0.276 and 0.236 C, and samples within 0.81, 0.99, 0.98 and 0.85 C at tt, slow, fast
+and fs_cold (rms 0.43, 0.57, 0.57 and 0.54 C; 0.53 C over all forty, against 0.64 C with the
+chopped comparator load alone). The spread of the untrimmed error fell as much: 0.60 C sigma at
+tt (worst 1.84 C) against 0.91 C (worst 3.53 C). The CHOP split of a sample now holds the copy's mismatch against branch b as
+well, and reaches 52% (slow, sample 6, -40 C). ``make budget`` on efda2e9 takes the conversion's
+settling scaled to that split (0.31 counts) and sums one reading's error to 3.96 C at worst (fs_cold,
+sample 10, -40 C, and the same at the tenth sample at ff, 1.9 V, high passives), and the worst
+terms anywhere to 4.14 C, against 4.40 and 4.57 C on a9e0ae3. Its ten samples at ff, 1.9 V with
+high passives read 0.28 to 0.85 C after trim. Twenty samples of another draw, which no design step
+looked at before (``signoff sim signoff/peltick.toml tempco --corner slow,fast --samples 10
+--seed 77`` on efda2e9's circuit), read 0.22 to 0.81 C at slow and 0.26 to 0.57 C at fast (rms
+0.47 and 0.44 C); that run took 9 min 3 s and 59 CPU minutes.
+
+``make crossings`` on efda2e9 (nominal, extracted core):
+
+=====================  ===========  =========
+crossing               d17b64c      efda2e9
+=====================  ===========  =========
+ff, 1.7 V, low R, C    0.52         0.50
+ff, 1.7 V, high R, C   0.24         0.24
+ff, 1.9 V, high R, C   0.42         0.42
+ss, 1.9 V, high R, C   0.32         0.31
+ss, 1.7 V, low R, C    0.68         0.64
+tt, low R, C           0.23         0.24
+tt, high R, C          0.13         0.14
+=====================  ===========  =========
+
+Every crossing stays within 1 C. The short benches at the three crossings of that run: comparator
+delay 3.20 to 3.86 ns, start-up 1.39 to 1.51 us, phase margin 63.3 to 72.1 degrees, reset held
+251 to 626 ns and released 1.0 to 1.5 mV below VSS. The start-up sweep over every process and
+passive corner at both supply and temperature ends (40 points) took 2.19 us at worst (ss, 1.9 V,
+-40 C, high passives; 2.17 us on 6efdd83), outside the lock's corners, and at most 1.83 us
+elsewhere. ``make crossings`` took 9 min 0 s and 36 CPU minutes, the sign-off running beside it for the last four.
 
 Start-up at every corner (E1)
 -----------------------------
@@ -487,6 +611,14 @@ and the tester's trim at the corner's process.
 
 CPU time
 --------
+
+The new-user trial on a fresh clone of efda2e9 (empty HOME, 8 cores): the README's first command
+took 3 min 26 s and printed COUNT 184, and ``make test`` then took 33 min 27 s of wall time and
+151 CPU minutes (150.1 user, 1.2 system), with ``make crossings``, ``make comp-offset``, ``make
+bgr-mismatch``, ``make records`` and the oscillator bench at four corners running beside it on the
+same cores. It ended ``SIGNOFF PASS`` for both configurations with every planted fault caught.
+``make comp-offset`` took 11 min 11 s and 43 CPU minutes, and ``make bgr-mismatch`` 2 min 8 s and
+8 CPU minutes.
 
 The two-capacitor ramp costs more to simulate: its flip-flop and phase generator switch every
 period, and trtol=2 shortens the steps around each TRIP. A tempco run at tt took 26 s against

@@ -1,23 +1,24 @@
 `timescale 1ns/1fs
+`include "peltick_tt.svh"
 
 // Real-number model of peltick_analog. The PTAT current of the present CHOP state charges
 // C_EFF from V_START until the ramp passes V_CTAT plus the offset of its threshold, so one period is
 // C_EFF (V_CTAT + V_OFFSET - V_START) / I_PTAT + T_COMP + T_SWITCH. The constants come from the model
-// bench (benches/model.py) at one corner, and the defaults are its figures at tt.
+// bench (benches/model.py) at one corner, and the defaults are its figures at tt (peltick_tt.svh).
 module peltick_analog #(
     // bandgap, one value a CHOP state
-    parameter real I_PTAT_LOW  = 1.5837e-6,  // A, into VC at mid-ramp
-    parameter real I_PTAT_HIGH = 1.5846e-6,
-    parameter real V_CTAT_LOW  = 0.69184,    // V, comparator input
-    parameter real V_CTAT_HIGH = 0.69185,
+    parameter real I_PTAT_LOW  = `PELTICK_TT_I_PTAT_LOW,  // A, into VC at mid-ramp
+    parameter real I_PTAT_HIGH = `PELTICK_TT_I_PTAT_HIGH,
+    parameter real V_CTAT_LOW  = `PELTICK_TT_V_CTAT_LOW,    // V, comparator input
+    parameter real V_CTAT_HIGH = `PELTICK_TT_V_CTAT_HIGH,
 
     // ramp and comparator
-    parameter real C_EFF    = 0.81447e-12,   // F, I_PTAT over the ramp slope at mid-ramp
-    parameter real V_OFFSET = 2.515e-3,      // V, V_CTAT's kickback ripple where the ramp meets it
-    parameter real T_COMP   = 3.538e-9,      // s, VC crossing V_CTAT to TRIP at mid-supply
-    parameter real V_START  = 61.59e-3,      // V, where the next capacitor's ramp starts
-    parameter real T_SWITCH = 1.376e-9,      // s, TRIP to the next capacitor's ramp
-    parameter real T_START  = 0.5800e-6,     // s, PWRUP to the first ramp
+    parameter real C_EFF    = `PELTICK_TT_C_EFF,   // F, I_PTAT over the ramp slope at mid-ramp
+    parameter real V_OFFSET = `PELTICK_TT_V_OFFSET,      // V, V_CTAT's kickback ripple where the ramp meets it
+    parameter real T_COMP   = `PELTICK_TT_T_COMP,      // s, VC crossing V_CTAT to TRIP at mid-supply
+    parameter real V_START  = `PELTICK_TT_V_START,      // V, where the next capacitor's ramp starts
+    parameter real T_SWITCH = `PELTICK_TT_T_SWITCH,      // s, TRIP to the next capacitor's ramp
+    parameter real T_START  = `PELTICK_TT_T_START,     // s, PWRUP to the first ramp
 
     // supply range the constants hold for
     parameter real VDD_MIN = 1.7,

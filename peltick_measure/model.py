@@ -48,7 +48,8 @@ def run_model(folder, parameters, windows=0, gate_ns=500e3, start_ns=1000.0, nam
     overrides = [f"-Pmodel_tb.{key}={parameters[key]:.9g}" for key in PARAMETERS]
     overrides += [f"-Pmodel_tb.WINDOWS={int(windows)}", f"-Pmodel_tb.GATE_NS={gate_ns:.9g}",
                   f"-Pmodel_tb.START_NS={start_ns:.9g}"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *overrides, *map(str, SOURCES)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(image), *overrides,
+                               *map(str, SOURCES)],
                               capture_output=True, text=True)
     if compiled.returncode:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()[:400]}")

@@ -139,3 +139,6 @@ The comparator was chopped like the OTA: transmission gates (low-Vt, W 4 um) swa
 
 ## Comparator bench paired a trip with a ringing crossing
 With trtol=3 and the two-capacitor ramp, the comparator bench read 1239 ns at slow. VC rings across V_CTAT for a fraction of a nanosecond as the capacitors swap, and the bench counted that as the crossing that the next trip belongs to, so it paired each trip with a crossing a period or two early. Fix: each trip is paired with the last crossing in the 30 ns before it (4.28 ns at slow then), and `review/period_terms.py` takes the last crossing before each trip the same way.
+
+## Ramp copy swapped after the cascodes kicked VR
+The first form of the swap that puts branch b and the ramp copy on the ramp in turn used the old branch swap's place, after the cascodes: transmission gates joined each cascode's drain to VR or to IPTAT. The off gate between IPTAT and the cascode that fed VR carried IPTAT's step at every swap of the ramp capacitors (about 0.6 V) onto VR. The voltage across R1 then moved by -2.6 to +3.9% every period at fs_cold (schematic core), and the start-up bench, which wants it within 2% for good, never settled. Fix: the swap moved under the cascodes, between the sources' drains and the cascodes' sources, where PMOS switches suffice at 1.4 V. IPTAT's step reaches VR only through two cascodes there, and the voltage across R1 stays within -0.8 to +0.7% after start-up at fs_cold and slow (extracted core, efda2e9).
