@@ -619,6 +619,10 @@ bgr-mismatch``, ``make records`` and the oscillator bench at four corners runnin
 same cores. It ended ``SIGNOFF PASS`` for both configurations with every planted fault caught.
 ``make comp-offset`` took 11 min 11 s and 43 CPU minutes, and ``make bgr-mismatch`` 2 min 8 s and
 8 CPU minutes.
+The CI run of f9fb732 (``bash .ci/run`` on a clean clone, empty HOME, 8 cores, nothing else
+running) took 26 min 57 s of wall time and 148 CPU minutes (146.6 user, 1.2 system; spec 1239 s,
+faults 120 s), ended ``SIGNOFF PASS`` for both configurations with every planted fault caught,
+and gave the sign-off figures of efda2e9 to the last printed digit.
 
 The two-capacitor ramp costs more to simulate: its flip-flop and phase generator switch every
 period, and trtol=2 shortens the steps around each TRIP. A tempco run at tt took 26 s against

@@ -155,10 +155,10 @@ prints the injector's current at the end of the run, which it holds under 1 pA.
 ## CI time
 
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores runs the README's first command
-and then `make test`. The CI run of 9c59622 took 27 min 53 s of wall time and 153 CPU minutes
-(151.6 user, 1.2 system), ended `SIGNOFF PASS` for both configurations with every planted fault
-caught, and gave every figure of the sign-off of a9e0ae3 unchanged. On two cores that is about
-77 minutes of wall time, inside CI's two hours. The times of earlier runs are in
+and then `make test`. The CI run of f9fb732 took 26 min 57 s of wall time and 148 CPU minutes
+(146.6 user, 1.2 system), ended `SIGNOFF PASS` for both configurations with every planted fault
+caught, and gave every figure of the sign-off of efda2e9 unchanged. On two cores that is about
+75 minutes of wall time, inside CI's two hours. The times of earlier runs are in
 `doc/review_runs.rst` (CPU time).
 
 ## Layout of the repository
