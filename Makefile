@@ -105,7 +105,7 @@ comp-offset: rtl
 bgr-mismatch: rtl
 	$(SIGNOFF) sim review/crossings.toml bgr_mismatch --corner tt_nominal --schematic --samples 0 --out build/bgr_mismatch_nominal
 	$(SIGNOFF) sim review/crossings.toml bgr_mismatch --corner tt_nominal --schematic --samples 100 --seed 41 -j 8 --out build/bgr_mismatch
-	$(PYTHON) review/bgr_mismatch.py build/bgr_mismatch/spec/bgr_mismatch build/bgr_mismatch_nominal/spec/bgr_mismatch | tail -3
+	$(PYTHON) review/bgr_mismatch.py build/bgr_mismatch/spec/bgr_mismatch build/bgr_mismatch_nominal/spec/bgr_mismatch
 
 # the oscillator period split into its terms, typical against crossed passives, outside CI
 period-terms: rtl layout

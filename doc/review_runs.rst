@@ -268,6 +268,17 @@ passive corner at both supply and temperature ends (40 points) took 2.19 us at w
 -40 C, high passives; 2.17 us on 6efdd83), outside the lock's corners, and at most 1.83 us
 elsewhere. ``make crossings`` took 9 min 0 s and 36 CPU minutes, the sign-off running beside it for the last four.
 
+The count and model rows at the same three crossings (``signoff sim review/crossings.toml model
+testmode conversion`` on efda2e9's circuit; ``make crossings`` now runs them too): model agreement 0.13, 0.47 and 0.62%, test-mode COUNT within 0.24, 0.44 and 0.04 count, and
+conversion COUNT within 0.34, 0.18 and 0.38 count of f times the window at ss, 1.7 V, 125 C, ff,
+1.9 V, -40 C and ff, 1.9 V, -40 C with high passives. Five samples of a fresh draw (seed 91) at
+slow and fs_cold of the short benches: start-up 1.69 to 1.80 us and 1.08 to 1.16 us, and phase
+margin 68.2 to 72.0 and 71.2 to 75.1 degrees. The comparator bench in those samples reads -0.5 to
+10.7 ns from V_CTAT's crossing to TRIP, against 4.35 and 3.90 ns nominal: with CHOP held low the
+sample's offset in that state (about 4.6 mV sigma, ``make comp-offset``) moves the trip by about
+3.5 ns a sigma along slow's ramp, and the bench does not separate it from the delay. The delay
+from each sample's own threshold was not measured; the miss stands in ``signoff/pending``.
+
 Start-up at every corner (E1)
 -----------------------------
 

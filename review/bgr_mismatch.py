@@ -28,7 +28,10 @@ def ratios(folder):
         found = re.search(rf"^ratio{index} = (\S+)", text, re.M)
         if not found:
             raise SystemExit(f"bgr_mismatch: no ratio{index} in {folder / 'run.log'}")
-        values.append(float(found.group(1)))
+        value = float(found.group(1))
+        if not math.isfinite(value) or value <= 0:
+            raise SystemExit(f"bgr_mismatch: ratio{index} = {value} in {folder / 'run.log'}: a measurement failed")
+        values.append(value)
     return values
 
 

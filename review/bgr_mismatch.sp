@@ -24,6 +24,11 @@ while k < 3
   let t = temps[k]
   option temp = $&t
   tran 2n 10u
+  * a failed meas would keep an earlier value; these marks make it show as a negative ratio
+  let i0 = -1
+  let i1 = -1
+  let v0 = 1
+  let v1 = 1
   meas tran i0 avg i(vramp) from=4.5u to=6u
   meas tran i1 avg i(vramp) from=8.5u to=10u
   meas tran v0 avg v(vctat) from=4.5u to=6u

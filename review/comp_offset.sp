@@ -14,13 +14,24 @@ Vp INP 0 0.6
 Vchop CHOP 0 0
 xc VDD 0 PWRUP CHOP INP INM VGC OUT peltick_comp
 .control
+* a failed meas would keep an earlier value, so each state's trip starts at 0 and must move
 dc Vp 0.62 0.76 0.0001
-meas dc trip when v(OUT)=$&half rise=1
-let low_mv = (trip - 0.69)*1000
+let trip_low = 0
+meas dc trip_low when v(OUT)=$&half rise=1
+if trip_low < 0.62
+  echo "comp_offset: no trip with CHOP low"
+  quit 1
+end
+let low_mv = (trip_low - 0.69)*1000
 alter Vchop dc=$&supply
 dc Vp 0.62 0.76 0.0001
-meas dc trip when v(OUT)=$&half rise=1
-let high_mv = (trip - 0.69)*1000
+let trip_high = 0
+meas dc trip_high when v(OUT)=$&half rise=1
+if trip_high < 0.62
+  echo "comp_offset: no trip with CHOP high"
+  quit 1
+end
+let high_mv = (trip_high - 0.69)*1000
 let mean_mv = (dc1.low_mv + high_mv)/2
 echo "offset_low_mv = $&dc1.low_mv"
 echo "offset_high_mv = $&high_mv"

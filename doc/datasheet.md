@@ -345,6 +345,10 @@ peltick_comp and peltick_ramp are not drawn yet.
   sigma of offset at tt, `make comp-offset` on efda2e9), and so do the PNPs' mismatch and branch
   a's mismatch against the two sources that swap. A comparator chopped at its inputs kicked the
   bandgap at each swap of the ramp capacitors and was not taken.
+- The comparator delay row is judged at the nominal corners. In mismatch samples the time from
+  V_CTAT's crossing to TRIP read -0.5 to 10.7 ns (five samples each at slow and fs_cold), because
+  it holds the sample's offset in one CHOP state; the delay from each sample's own threshold was
+  not measured (review runs; listed in `signoff/pending`).
 - The simulations set ngspice's trtol to 2. At 3 or more the transient can pass over a whole
   TRIP pulse and toggle the capacitor select with no OSC edge.
 - Magic's extraction adds each MIM capacitor's plate overlap again as wiring capacitance. No

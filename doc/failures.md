@@ -142,3 +142,9 @@ With trtol=3 and the two-capacitor ramp, the comparator bench read 1239 ns at sl
 
 ## Ramp copy swapped after the cascodes kicked VR
 The first form of the swap that puts branch b and the ramp copy on the ramp in turn used the old branch swap's place, after the cascodes: transmission gates joined each cascode's drain to VR or to IPTAT. The off gate between IPTAT and the cascode that fed VR carried IPTAT's step at every swap of the ramp capacitors (about 0.6 V) onto VR. The voltage across R1 then moved by -2.6 to +3.9% every period at fs_cold (schematic core), and the start-up bench, which wants it within 2% for good, never settled. Fix: the swap moved under the cascodes, between the sources' drains and the cascodes' sources, where PMOS switches suffice at 1.4 V. IPTAT's step reaches VR only through two cascodes there, and the voltage across R1 stays within -0.8 to +0.7% after start-up at fs_cold and slow (extracted core, efda2e9).
+
+## Comparator offset through its clamped first stage
+With the load chopped, the comparator's offset was still 3.9 mV sigma (`make comp-offset`, efda2e9), and about half of it came from the second stage, not the pair. The clamp that holds node first under the trip point still conducts at the trip, so the first stage's gain from INP to node first is only 4.1 to 5.0 there, and XMgain's threshold and the clamp's levels reach the input divided by about 4. A narrower clamp or larger second-stage devices cut the offset by 10 to 50% but raised the delay at slow to 4.86 to 9.6 ns against the 5 ns limit. Not fixed: the clamp stays as drawn for speed, and the offset that remains is a mismatch term of the review runs.
+
+## Planted fault that applied only with fuzz
+The ramp-steering fault patch had been written against an earlier wording of the comments around the steering switches, and `git apply` refused it; it applied only through `patch` with a fuzz of 2, so a later edit near those lines could have moved it onto other devices unseen. Fix: the patch was made again from the present ramp, and it and the comparator fault now apply exactly.
