@@ -404,3 +404,9 @@ at a time, the reset of C_T at every corner, and the start-up stretch goal.
        charge). The oscillator bench prints both at every corner it runs.
      - reset_ns and release_mv of the oscillator bench at the four corners (a9e0ae3) and at
        three crossings (8823994).
+   * - D7
+     - minor
+     - The curve table held 7eb44c5's values, not efda2e9's csv, and TESTEN falling inside a
+       GATE was said never to load COUNT.
+     - Table typed from the csv. The sentences name the disarm.
+     - No test.

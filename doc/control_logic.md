@@ -91,7 +91,7 @@ A stopped OSC never reports, because the OSC domain cannot move. The FSM therefo
 
 TESTEN rising during a conversion aborts it without DONE. If the window was open, it stays open for one more CLK period with the conversion flag already down, so the OSC domain knows that the partial count is not a result and leaves COUNT alone. The aborted request is dropped. START edges that come in test mode are held and served by a conversion once test mode ends.
 
-TESTEN falling closes any open window without loading COUNT, so a GATE cut short gives no result and DONE stays low.
+TESTEN falling closes an open window without loading COUNT only if GATE is still high when the GATE path is disarmed, 2 to 3 CLK periods after TESTEN falls. A GATE still high 3 CLK periods and one OSC period (92 us) after TESTEN falls therefore gives no result, and DONE stays low. A GATE that falls before the disarm ends its window as usual, loads COUNT and raises DONE until the path is disarmed.
 
 ## Stopped CLK
 
@@ -132,7 +132,7 @@ The bench holds a bank of model instances at 2.08, 2.5, 3, 3.47 and 5 MHz (CHOP 
 | chop_fast | 24601 | +1% | 0.088 us + k/8 OSC periods |
 | chop_slow | 8191 | -1% | 0.088 us + (k + 0.5)/8 OSC periods |
 
-Each COUNT is checked against the expected count, which is the CHOP-high time of the window at the CHOP-high frequency plus the rest at the CHOP-low frequency, within one count. It must also equal the edges that the synchronised window saw and the OSC edges between the window ends. The bench covers 1 us START pulses at many CLK phases, START held high, START at each point of a conversion, RESETN during a conversion and in test mode, consecutive GATE windows at the minimum low time at 2.08, 3 and 5 MHz, saturation, GATE high before arming, TESTEN falling inside a GATE and TESTEN rising inside a conversion. TESTEN is also taken low in test mode for 0.5, 1, 2, 3 and 4 CLK periods, and the two GATE windows after it rises again must each give a right COUNT and a DONE. For a stopped OSC, the selected model is powered down behind PWRUP in test mode, just after a TESTOUT fall and with CHOP high after one window. PWRUP must then fall within 8 CLK periods of TESTEN falling, with CHOP, DONE and TESTOUT low, and a conversion and a test-mode series with OSC running again must follow. CLK is also held for 3 periods at six points of a conversion (high as PWRUP rises, low while the request clears, low with CHOP high, high as CHOP falls, low before the window closes and high before DONE), with a START edge inside the first two stops.
+Each COUNT is checked against the expected count, which is the CHOP-high time of the window at the CHOP-high frequency plus the rest at the CHOP-low frequency, within one count. It must also equal the edges that the synchronised window saw and the OSC edges between the window ends. The bench covers 1 us START pulses at many CLK phases, START held high, START at each point of a conversion, RESETN during a conversion and in test mode, consecutive GATE windows at the minimum low time at 2.08, 3 and 5 MHz, saturation, GATE high before arming, TESTEN falling inside a GATE that stays high until PWRUP has fallen and TESTEN rising inside a conversion. TESTEN is also taken low in test mode for 0.5, 1, 2, 3 and 4 CLK periods, and the two GATE windows after it rises again must each give a right COUNT and a DONE. For a stopped OSC, the selected model is powered down behind PWRUP in test mode, just after a TESTOUT fall and with CHOP high after one window. PWRUP must then fall within 8 CLK periods of TESTEN falling, with CHOP, DONE and TESTOUT low, and a conversion and a test-mode series with OSC running again must follow. CLK is also held for 3 periods at six points of a conversion (high as PWRUP rises, low while the request clears, low with CHOP high, high as CHOP falls, low before the window closes and high before DONE), with a START edge inside the first two stops.
 
 Any unknown output counts as a failure from the first reset onward, in reset as well. The outputs are checked on every change and sampled every 50 ns.
 

@@ -177,14 +177,18 @@ Each window's COUNT is the number of oscillator edges while GATE was high, withi
 f_osc times the GATE width, and it is read after DONE rises. The first window after TESTEN rises
 sees CHOP low, and CHOP toggles after every window, so consecutive windows see opposite chopper
 states. A GATE that is already high when the path is armed is ignored until it falls and rises
-again. TESTEN falling inside a GATE closes the window without a result. TESTOUT runs at f_osc /
+again. TESTEN falling inside a GATE closes the window without a result only if GATE is still
+high 3 CLK periods and one OSC period (92 us) later, because the GATE path is disarmed 2 to 3
+CLK periods after TESTEN falls. A GATE that falls before the disarm ends its window as usual,
+loads COUNT and raises DONE until the path is disarmed. TESTOUT runs at f_osc /
 16 while TESTEN is high. It follows the present CHOP state only, so it serves to see that the
 oscillator runs, not to trim.
 
 DONE in test mode belongs to the GATE windows. It falls when PWRUP rises after TESTEN, falls
-again when each window opens and rises when that window's COUNT is loaded. When TESTEN falls,
-DONE goes low with the GATE path and stays low until the next conversion ends, while COUNT
-keeps the last window's result. No minimum TESTEN low time is needed. A low that fewer than
+again when each window opens and rises when that window's COUNT is loaded. When the GATE path
+is disarmed, 2 to 3 CLK periods after TESTEN falls, DONE goes low and stays low until the next
+conversion ends, while COUNT keeps the result of the last window that closed before the
+disarm. No minimum TESTEN low time is needed. A low that fewer than
 four rising CLK edges see leaves test mode on: the logic goes back through one CLK period of
 settling with PWRUP high throughout, CHOP starts low again, and the first GATE must then rise
 at least 5 CLK periods after TESTEN rose again. If OSC has stopped in test mode, the logic
@@ -224,18 +228,19 @@ the part by tens of degrees.
 The typical curve is a cubic fitted to a typical transistor sweep of the extracted core at 13
 temperatures (tt, 1.8 V): -40, -28, -18, 0, 18, 35, 53, 62, 80, 90, 108, 117 and 125 C. It
 is zero at 27 C, which is not one of its points, and it reads back its own points within
-0.016 C (`make curve` on 7eb44c5's circuit, `model/typical_curve.csv`):
+0.0092 C (`make curve` on efda2e9, `model/typical_curve.csv`). The values below are those of
+the csv:
 
 | coefficient | value |
 |---|---|
-| c0 | -1.452320e-01 |
-| c1 | 5.478378e-03 |
-| c2 | -4.181946e-06 |
-| c3 | 1.851760e-08 |
-| f_27 | 2738816.0 Hz |
+| c0 | -0.14743864242659654 |
+| c1 | 0.0055540764167741445 |
+| c2 | -4.005214065348733e-06 |
+| c3 | 2.0239812393135762e-08 |
+| f_27 | 3020332.9852836854 Hz |
 
-For example, COUNT = 184 with k = 1 gives f = 3.0147 MHz and T = 26.64 C, and COUNT = 185 gives
-27.65 C. One count is about 1.0 C at 27 C at typical, 1.7 C at slow and -40 C and 0.44 C at fast and
+For example, COUNT = 184 with k = 1 gives f = 3.0147 MHz and T = 26.65 C, and COUNT = 185 gives
+27.66 C. One count is about 1.0 C at 27 C at typical, 1.7 C at slow and -40 C and 0.44 C at fast and
 125 C (make records on efda2e9). Every conversion starts the oscillator from PWRUP one CLK period before the window,
 so its phase in the window is set by the start-up and is not random. Averaging conversions
 therefore does not dither the last count, and the error budget carries one full count a
