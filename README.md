@@ -155,11 +155,13 @@ prints the injector's current at the end of the run, which it holds under 1 pA.
 ## CI time
 
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores runs the README's first command
-and then `make test`. The CI run of f9fb732 took 26 min 57 s of wall time and 148 CPU minutes
-(146.6 user, 1.2 system), ended `SIGNOFF PASS` for both configurations with every planted fault
-caught, and gave every figure of the sign-off of efda2e9 unchanged. On two cores that is about
-75 minutes of wall time, inside CI's two hours. The times of earlier runs are in
-`doc/review_runs.rst` (CPU time).
+and then `make test`. The CI run of 95d5aaf took 37 min 42 s of wall time and 208 CPU minutes
+(206.3 user, 1.8 system) and ended `SIGNOFF PASS` for both configurations with every planted
+fault caught. Its benches are those of f9fb732, whose CI run took 148 CPU minutes, and the same
+host ran the same `make test` in 162 CPU minutes an hour before, so the host was slower during
+that run (the Python tests took 46 s against 33 s). At 208 CPU minutes two cores need about
+105 minutes, inside CI's two hours but above the 180 CPU minutes aimed for. The times of earlier
+runs are in `doc/review_runs.rst` (CPU time).
 
 ## Layout of the repository
 
