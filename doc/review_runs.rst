@@ -634,13 +634,17 @@ The CI run of f9fb732 (``bash .ci/run`` on a clean clone, empty HOME, 8 cores, n
 running) took 26 min 57 s of wall time and 148 CPU minutes (146.6 user, 1.2 system; spec 1239 s,
 faults 120 s), ended ``SIGNOFF PASS`` for both configurations with every planted fault caught,
 and gave the sign-off figures of efda2e9 to the last printed digit.
-On 95d5aaf, whose benches are those of f9fb732, the README's first command on a fresh clone took
-3 min 58 s and printed COUNT 184, and ``make test`` then took 26 min 37 s of wall time and 162
-CPU minutes (161.0 user, 1.4 system) with nothing beside it. The CI run that followed on a clean
-clone (empty HOME, 8 cores, nothing else running) took 37 min 42 s and 208 CPU minutes (206.3
-user, 1.8 system; spec 1782 s against 1435 s in that ``make test``, faults 168 s) and ended
-``SIGNOFF PASS`` for both configurations with every planted fault caught. The same work cost 29%
-more CPU in the second run, so the host was slower then.
+On 95d5aaf, whose CI benches are those of 9089a52 (CI run of 144 CPU minutes, 142.9 user,
+1.2 system), the README's first command on a fresh clone took 3 min 58 s and 237 CPU seconds
+and printed COUNT 184, and ``make test`` then took 26 min 37 s of wall time and 162 CPU minutes
+(161.0 user, 1.4 system) with nothing beside it. The CI run that followed on a clean clone
+(empty HOME, 8 cores, nothing else running) took 37 min 42 s and 208 CPU minutes (206.3 user,
+1.8 system; spec 1782 s against 1435 s in that ``make test``, faults 168 s, the Python tests 46 s
+against 33 s) and ended ``SIGNOFF PASS`` for both configurations with every planted fault
+caught. The CI run of fe7a543, which changes only these records, took 36 min 50 s and 205 CPU
+minutes. The conversion bench at tt alone then took 280 CPU seconds with an empty HOME and 292
+with the usual one, more than the whole first command had taken before, so the host was slower
+during both CI runs and the empty HOME is not the cause.
 
 The two-capacitor ramp costs more to simulate: its flip-flop and phase generator switch every
 period, and trtol=2 shortens the steps around each TRIP. A tempco run at tt took 26 s against

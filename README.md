@@ -157,11 +157,10 @@ prints the injector's current at the end of the run, which it holds under 1 pA.
 `bash .ci/run` on a clean clone with an empty HOME and 8 cores runs the README's first command
 and then `make test`. The CI run of 95d5aaf took 37 min 42 s of wall time and 208 CPU minutes
 (206.3 user, 1.8 system) and ended `SIGNOFF PASS` for both configurations with every planted
-fault caught. Its benches are those of f9fb732, whose CI run took 148 CPU minutes, and the same
-host ran the same `make test` in 162 CPU minutes an hour before, so the host was slower during
-that run (the Python tests took 46 s against 33 s). At 208 CPU minutes two cores need about
-105 minutes, inside CI's two hours but above the 180 CPU minutes aimed for. The times of earlier
-runs are in `doc/review_runs.rst` (CPU time).
+fault caught. On two cores that is about 105 minutes of wall time, inside CI's two hours but
+above the 180 CPU minutes aimed for. The benches are those of 9089a52, whose CI run took 144 CPU
+minutes. The review runs (section CPU time) show that the host was slower during the run and
+give the times of earlier runs.
 
 ## Layout of the repository
 

@@ -177,7 +177,7 @@ Each window's COUNT is the number of oscillator edges while GATE was high, withi
 f_osc times the GATE width, and it is read after DONE rises. The first window after TESTEN rises
 sees CHOP low, and CHOP toggles after every window, so consecutive windows see opposite chopper
 states. A GATE that is already high when the path is armed is ignored until it falls and rises
-again. TESTEN falling inside a GATE closes the window without a result only if GATE is still
+again. TESTEN falling inside a GATE closes the window without a result if GATE is still
 high 3 CLK periods and one OSC period (92 us) later, because the GATE path is disarmed 2 to 3
 CLK periods after TESTEN falls. A GATE that falls before the disarm ends its window as usual,
 loads COUNT and raises DONE until the path is disarmed. TESTOUT runs at f_osc /
